@@ -1,0 +1,24 @@
+mirror copy error of the 1:2 pfet_01v8_lvt mirror at equal drain voltages
+* ============================================================================
+* mirror_p.sp    Copy error of mirror_p, drains held equal
+* ============================================================================
+
+.param iref = 1u
+
+* Supply and reference
+vdd   vdd  0     {vdd}
+iin   dref 0     {iref}
+
+* Mirror under test; the output drain follows the reference drain
+xdut  dref dout vdd vdd mirror_p
+eout  dx   0     dref 0 1
+vout  dout dx    0
+
+.control
+op
+let iout = i(vout)
+let copy_err_pct = abs(iout / (2 * 1e-6) - 1) * 100
+print iout
+print copy_err_pct
+.endc
+.end

@@ -1,0 +1,11 @@
+# ============================================================================
+# __init__.py    roadbed: SKY130 analog layout primitives
+# ============================================================================
+
+from .cell import Cell
+from .errors import RoadbedError
+from .mirror import mirror
+from .mos import mos
+from .via import via_stack
+
+__all__ = ["Cell", "RoadbedError", "mirror", "mos", "via_stack"]

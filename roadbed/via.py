@@ -1,0 +1,60 @@
+# ============================================================================
+# via.py    Stacked vias from li up to met4
+# ============================================================================
+
+import math
+
+from . import tech
+from .cell import Cell
+from .errors import RoadbedError
+
+
+def cut_margin(cut):
+    """Distance from a pad edge to the cut array, for both layers around it."""
+    return max(max(tech.CUT_BELOW[cut]), max(tech.CUT_ABOVE[cut]))
+
+
+def cut_array(cut, w, h):
+    """Lower-left corners of the cuts that fit in a w by h pad, centred."""
+    size, space, margin = tech.CUT_SIZE[cut], tech.CUT_SPACE[cut], cut_margin(cut)
+    spots = []
+    for span in (w, h):
+        count = math.floor((span - 2 * margin + space) / (size + space) + 1e-9)
+        if count < 1:
+            raise RoadbedError(f"a {w} by {h} um via stack has no room for one {cut}; "
+                               f"it needs {tech.snap(size + 2 * margin)} um a side")
+        total = count * size + (count - 1) * space
+        start = math.floor((span - total) / 2 / tech.GRID + 1e-9) * tech.GRID
+        spots.append([tech.snap(start + i * (size + space)) for i in range(count)])
+    return [(x, y) for x in spots[0] for y in spots[1]]
+
+
+def via_stack(bottom, top, w, h, name=None):
+    """A w by h pad on every layer from bottom to top, joined by cut arrays.
+
+    The stack has no port and no device; place it in a cell with Cell.place,
+    which adds it to the layout only. Its origin is the lower-left corner.
+    """
+    if bottom not in tech.METALS or top not in tech.METALS:
+        raise RoadbedError(f"via stack layers must be among {', '.join(tech.METALS)}, not {bottom!r} to {top!r}")
+    low, high = tech.METALS.index(bottom), tech.METALS.index(top)
+    if low >= high:
+        raise RoadbedError(f"via stack from {bottom} to {top} does not go up")
+    for label, value in (("w", w), ("h", h)):
+        if (isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                or value <= 0 or not tech.on_grid(value)):
+            raise RoadbedError(f"via stack {label}={value!r} must be a positive length on the 5 nm grid")
+    layers = tech.METALS[low:high + 1]
+    for layer in layers:
+        if min(w, h) < tech.MET_WIDTH[layer] or w * h < tech.MET_AREA[layer] - 1e-9:
+            raise RoadbedError(f"a {w} by {h} um pad is under the {layer} width or area rule")
+
+    cell = Cell(name or f"via_{bottom}_{top}_w{tech.nm(w)}_h{tech.nm(h)}")
+    for layer in layers:
+        cell.rect(layer, 0, 0, w, h)
+    for layer in layers[:-1]:
+        cut = tech.CUTS[layer]
+        size = tech.CUT_SIZE[cut]
+        for x, y in cut_array(cut, w, h):
+            cell.rect(cut, x, y, x + size, y + size)
+    return cell

@@ -1,0 +1,6 @@
+* ============================================================================
+* kit_nf.spice            Kit device with nf=2
+* ============================================================================
+.subckt kit_nf d g s b
+XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=2
+.ends kit_nf

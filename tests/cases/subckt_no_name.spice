@@ -1,0 +1,6 @@
+* ============================================================================
+* subckt_no_name.spice    .subckt card with no name
+* ============================================================================
+.subckt
+XM1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.5
+.ends

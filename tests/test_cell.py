@@ -1,0 +1,95 @@
+# ============================================================================
+# test_cell.py    Cell round trip through GDS, netlist and placement
+# ============================================================================
+
+import klayout.db as db
+import pytest
+
+from roadbed import Cell, RoadbedError, mos, tech, via_stack
+
+
+def subckt_line(path, name):
+    return next(line.split() for line in path.read_text().splitlines()
+                if line.startswith(f".subckt {name} "))
+
+
+# ----------------------------------------------------------------------------
+# Round trip
+# ----------------------------------------------------------------------------
+
+def test_round_trip(tmp_path, read_back):
+    cell = mos("nfet_01v8_lvt", 1.0, 0.5, fingers=2, name="trip")
+    drawn = read_back(cell)
+    spice = cell.netlist(tmp_path / "trip.spice")
+
+    assert drawn.top.name == "trip"
+    for name, (metal, box) in cell.ports.items():
+        labels = [shape.dtext for shape in drawn.top.shapes(drawn.layout.layer(*tech.LABELS[metal])).each()
+                  if shape.is_text() and shape.text_string == name]
+        pins = [shape.dbox for shape in drawn.top.shapes(drawn.layout.layer(*tech.PINS[metal])).each()]
+        assert len(labels) == 1, name
+        assert box.contains(db.DPoint(labels[0].x, labels[0].y)), name
+        assert box in pins, name
+
+    # mos makes its ports in the order d, g, s, b
+    assert subckt_line(spice, "trip")[2:] == cell.subckt.ports == ["d", "g", "s", "b"]
+
+
+def test_port_order(tmp_path):
+    cell = Cell("order")
+    for index, name in enumerate(["vout", "vin", "vss"]):
+        cell.port(name, "met1", db.DBox(index, 0, index + 0.5, 0.5))
+    spice = cell.netlist(tmp_path / "order.spice")
+    assert subckt_line(spice, "order")[2:] == ["vout", "vin", "vss"]
+
+
+# ----------------------------------------------------------------------------
+# Placement
+# ----------------------------------------------------------------------------
+
+def test_place_child(tmp_path):
+    unit = mos("nfet_01v8", 0.42, 0.15, name="unit")
+    parent = Cell("parent")
+    parent.place(unit, 0, 0, nets={"d": "out", "g": "in"})
+    spice = parent.netlist(tmp_path / "parent.spice").read_text()
+
+    assert [instance.cell.name for instance in parent.top.each_inst()] == ["unit"]
+    assert "XI1 out in s b unit" in spice.splitlines()
+    assert ".subckt unit d g s b" in spice
+
+
+def test_place_via_stack(tmp_path):
+    parent = Cell("parent")
+    parent.place(via_stack("met1", "met2", 0.5, 0.5, name="stack"), 0, 0)
+    spice = parent.netlist(tmp_path / "parent.spice").read_text()
+
+    assert [instance.cell.name for instance in parent.top.each_inst()] == ["stack"]
+    assert parent.subckt.instances == []
+    assert "stack" not in spice
+
+
+def test_place_two_cells_one_name():
+    parent = Cell("parent")
+    parent.place(mos("nfet_01v8", 0.42, 0.15, name="unit"), 0, 0)
+    with pytest.raises(RoadbedError, match="unit"):
+        parent.place(mos("nfet_01v8", 0.84, 0.15, name="unit"), 10, 0)
+
+
+@pytest.mark.parametrize("direct_first", [True, False])
+def test_place_shared_child(direct_first):
+    unit = mos("nfet_01v8", 0.42, 0.15, name="unit")
+    pair = Cell("pair")
+    pair.place(unit, 0, 0)
+    top = Cell("top")
+    if direct_first:
+        top.place(unit, 0, 0)
+        top.place(pair, 0, 20)
+    else:
+        top.place(pair, 0, 20)
+        top.place(unit, 0, 0)
+    assert sorted(cell.name for cell in top.layout.each_cell()) == ["pair", "top", "unit"]
+
+
+def test_write_makes_folder(tmp_path):
+    path = mos("nfet_01v8", 0.42, 0.15).write(tmp_path / "deep" / "er" / "unit.gds")
+    assert path.is_file()
