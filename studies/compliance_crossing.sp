@@ -6,26 +6,26 @@
 .temp 27
 .options num_threads=1
 
-vs  s 0 1.08
-vd  d 0 0.54
+vs     s    0    1.08
+vd     d    0    0.54
 
 * probe unit: source 1/4, cascode 2/0.5
-iref1  g1 0 250n
-xr1    g1 g1 s  s sky130_fd_pr__pfet_01v8_lvt w=1 l=4
-x1s    a1 g1 s  s sky130_fd_pr__pfet_01v8_lvt w=1 l=4
-x1c    b1 vc1 a1 s sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5
-x1w    d1 0  b1 s sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-vc1    vc1 0 0.30
-vm1    d1 d 0
+iref1  g1   0    250n
+xr1    g1   g1   s    s  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4
+x1s    a1   g1   s    s  sky130_fd_pr__pfet_01v8_lvt  w=1  l=4
+x1c    b1   vc1  a1   s  sky130_fd_pr__pfet_01v8_lvt  w=2  l=0.5
+x1w    d1   0    b1   s  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35
+vc1    vc1  0    0.30
+vm1    d1   d    0
 
 * best sweep unit: source 4/8, cascode 4/1, vcasc 0.30 V
-iref2  g2 0 250n
-xr2    g2 g2 s  s sky130_fd_pr__pfet_01v8_lvt w=4 l=8
-x2s    a2 g2 s  s sky130_fd_pr__pfet_01v8_lvt w=4 l=8
-x2c    b2 vc2 a2 s sky130_fd_pr__pfet_01v8_lvt w=4 l=1
-x2w    d2 0  b2 s sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-vc2    vc2 0 0.30
-vm2    d2 d 0
+iref2  g2   0    250n
+xr2    g2   g2   s    s  sky130_fd_pr__pfet_01v8_lvt  w=4  l=8
+x2s    a2   g2   s    s  sky130_fd_pr__pfet_01v8_lvt  w=4  l=8
+x2c    b2   vc2  a2   s  sky130_fd_pr__pfet_01v8_lvt  w=4  l=1
+x2w    d2   0    b2   s  sky130_fd_pr__pfet_01v8_lvt  w=1  l=0.35
+vc2    vc2  0    0.30
+vm2    d2   d    0
 
 .control
 

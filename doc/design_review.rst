@@ -1,0 +1,217 @@
+.. ============================================================================
+.. design_review.rst    Review findings, their fixes and what covers them
+.. ============================================================================
+
+Design review
+=============
+
+1. Scope
+--------
+
+The plan of roadbed (roadbed architecture) was reviewed twice before any
+block was built. The first review, "Design review of the first plan", found
+eleven faults. A second review of the plan and the specification filed three
+more cases. Each finding is listed below with its failing case, its severity,
+the fix and the test or run that shows the fix. A row whose test is not built
+yet names the part that brings it, and its item stands on signoff/pending.
+
+The parts named below follow the order of work in roadbed architecture,
+section 6: the primitives (step 1, built), pair and guard ring (step 2), the
+sizing study and source array (step 3), the decoder and static bench
+(step 4), the dac6 layout (step 5), the transconductor schematic (step 6),
+the tuneslice layout (step 7) and the crossings and long Monte Carlo
+(step 8).
+
+2. First review
+---------------
+
+The eleven findings of "Design review of the first plan" are listed below,
+most serious first, with the state of their cover in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A vcm replica of an input device over a tail source, or over a tail
+       diode, cannot set vcm (0.26 V per 2 % current error, or vcm above
+       the supply).
+     - blocking
+     - The lower replica element is a triode nfet_01v8 fed by a scaled copy
+       of the tail current. The second review (case 1 below) replaces the
+       triode with a self-cascode.
+     - Not built. The tuneslice schematic (step 6) brings the operating
+       point at every corner with tail and load margins, and the 5 %
+       replica current sweep. Pending: sizing:sweeps, tuneslice:spec:*.
+   * - 2
+     - Gm was undefined and the tails were 2.5 to 5 times too large, so
+       gm_low failed at every corner.
+     - blocking
+     - Gm is the current of one output per differential volt (gm/2 of a
+       simple pair), with a tail of about 3 uA at code 0 and 9 uA at
+       code 63.
+     - Not built. The gm bench of the tuneslice schematic (step 6) and the
+       sizing study (step 3), with gmc checked by hand against
+       2 pi 2 MHz 2 pF. Pending: tuneslice:spec:*, sizing:sweeps.
+   * - 3
+     - No bench closed the common-mode loop, so swapped CMFB inputs or a
+       ringing loop would sign off.
+     - serious
+     - gm and hd3 tie the outputs to vcm for AC only, and a cmfb bench
+       runs with free outputs from 0 V and from vdd.
+     - Not built. The cmfb bench (step 6) and the fault
+       cmfb_inputs_swapped (step 7). Pending: tuneslice:spec:*,
+       fault:cmfb_inputs_swapped.
+   * - 4
+     - A dead binary unit still raises the output by about 1e-5 LSB, so a
+       missing code counted as monotonic.
+     - serious
+     - A step rises only above monotonic_step_lsb = 0.1 LSB, which the
+       locked dac6 and tuneslice corners carry as a parameter.
+     - Not built. Unit tests of the linearity code just either side of
+       0.1 LSB come with the static bench (step 4), the fault
+       binary_drain_via_removed with the DAC layout (step 5). Pending:
+       dac6:spec:*, fault:binary_drain_via_removed.
+   * - 5
+     - Halving W of one unit of eight gives a carry DNL on either side of
+       the bar, and a finger under 0.84 um halves below the model.
+     - serious
+     - The fault halves all eight sources of one unary segment, and the unit
+       finger is at least 0.84 um.
+     - Partly built. The device check refuses a finger under the model's
+       0.42 um minimum (tests/test_devices.py, w = 0.415 um). The fault
+       unary_w_halved comes with the DAC layout (step 5). Pending:
+       fault:unary_w_halved.
+   * - 6
+     - A short made through the generator's own calls reaches both views,
+       so LVS passes.
+     - serious
+     - Connectivity faults insert or remove raw shapes in the layout only.
+     - Not built. unary_gate_short comes with the DAC layout (step 5).
+       Pending: fault:unary_gate_short.
+   * - 7
+     - Wildcard pending rows let a met row be listed again, so a
+       regression could end SIGNOFF OPEN with CI green.
+     - serious
+     - The locked list names checks of unbuilt blocks only and is narrowed
+       after each block's first whole run.
+     - Built for prims. Every signoff run holds the lock check, and the
+       rows mirror_copy and mirror_p_copy are not on the pending list, so a
+       miss ends prims in SIGNOFF FAIL and fails .ci/run. The rows
+       dac6:drc, lvs, pex and faults and the same rows of tuneslice were
+       dropped, because nothing fails under them while the cells have no
+       layout; their checks gate as soon as a layout is listed.
+   * - 8
+     - The DAC output inside the slice rests at the diode's Vgs, which cuts
+       the full-code current by 4.6 % to 6.8 % while compliance still
+       passes.
+     - serious
+     - The diode carries only the DAC current and is wide; iout at code 63
+       stays at most vdd - 0.35 V.
+     - Not built. tuneslice static at ss (step 7) and the iout operating
+       point at ss -40 C, a corner of tuneslice now (case 3 below).
+       Pending: tuneslice:spec:*.
+   * - 9
+     - Degeneration for HD3 cuts the gm span below the 1.86 needed.
+     - serious
+     - HD3 stays a stretch row; degeneration only if the span still closes.
+     - Not built. gm and hd3 benches (step 6). Pending: tuneslice:spec:*.
+   * - 10
+     - The supply budget left out the base-current branch and counted iref
+       twice.
+     - minor
+     - Supply is the current into vdd; budget 33.25 uA.
+     - Not built. idd_full_ua at every corner and a hand sum of branch
+       currents (step 6). Pending: tuneslice:spec:*.
+   * - 11
+     - The static bench already exceeds its time budget.
+     - minor
+     - Each code is held only until the residue is below 0.01 LSB; the CI
+       time of each step is recorded.
+     - Partly built. doc/ci_budget.rst records the measured time of each CI
+       step so far. The static bench's time comes with step 5.
+
+3. Second review
+----------------
+
+The three cases of the second review were each run in a short study, whose
+decks and report are in studies/ (report: "Plan review cases", run with
+``sh run_cases.sh``). All three held for the plan. They are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - A triode replica device with its gate at vdd cannot serve both
+       codes. Sized for 0.15 V at 3 uA it saturates near 5 uA and has no
+       operating point at 9 uA; sized for 9 uA its drop at 3 uA is 0.042 V
+       at ss -40 C, below the tail's Vdsat. Its drop rises 3.4 to 3.8 times
+       for the threefold current step.
+     - blocking
+     - The lower replica device is a self-cascode, its gate on vcm. In the
+       study a 2.2/1.2 nfet_01v8 drops 0.156 V to 0.215 V over both codes
+       and five corners, and vcm stays within 0.643 V to 0.828 V.
+     - Not built. The tuneslice schematic (step 6) with tail and load
+       margins at codes 0 and 63 at every corner. Pending: sizing:sweeps,
+       tuneslice:spec:*.
+   * - 2
+     - A common-mode loop that rings can pass cm_start read as the first
+       entry into the 20 mV band: the synthetic case enters at 194.7 ns and
+       leaves the band for the last time at 5009.8 ns, against a 2000 ns
+       limit. The settle bench has the same gap.
+     - serious
+     - start_ns and settle_ns are the last instant outside the band, with
+       an observation time after it; vocm_err_mv is the worst error over a
+       final window. Each is tested on a ringing waveform.
+     - Not built. The cmfb bench (step 6) and the settle check (step 4)
+       with its tests. Pending: tuneslice:spec:*, dac6:spec:*.
+   * - 3
+     - The gating corners miss ss -40 C and ff 85 C. The DAC unit's
+       compliance is worst at ff 85 C (3.09 % against 2.32 % at ss 85 C
+       for the probe unit), so a unit above about 1.5 % at ss 85 C passes
+       every gating corner and fails the 2 % limit.
+     - serious
+     - Every configuration holds its rows at two more corners, ss_cold
+       (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C), at
+       1.08 V.
+     - Built. signoff/prims.toml, dac6.toml and tuneslice.toml list both
+       corners; the prims rows are met there (doc/prims.rst). The dac6 and
+       tuneslice rows gate at them once built. Pending: crossings:run,
+       until the blocks exist.
+
+4. Rules for parts not built yet
+--------------------------------
+
+The second review sets the rules below for parts that later steps build.
+Each stands in the reason of its pending row too.
+
+* The vcm replica's lower device is a self-cascode nfet_01v8 with its gate
+  on vcm. The sizing study prints the tail's Vds minus Vdsat and the load's
+  Vsd minus Vdsat minus 50 mV at codes 0 and 63, at every corner.
+* The cmfb bench reports start_ns as the last instant that the output
+  common mode lies outside 20 mV of vcm, and fails unless the run
+  continues at least 1 us past it. vocm_err_mv is the largest error over
+  the last 1 us of the run.
+* The settle bench reports settle_ns as the last instant that the current
+  lies outside 1 LSB of its final value. Its check is tested on a ringing
+  waveform as well as an RC step.
+
+5. Other findings
+-----------------
+
+The second review's study found that the headroom table of roadbed
+architecture, section 4.1, labels its second row as the gate voltage from
+vdd, while the probe prints the gate voltage to ground. The source-to-gate
+voltage is 1.08 V minus the listed value. The plan is not part of this
+repository and is left as it is.
