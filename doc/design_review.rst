@@ -47,7 +47,7 @@ most serious first, with the state of their cover in this repository.
        triode with a self-cascode.
      - Not built. The tuneslice schematic (step 6) brings the operating
        point at every corner with tail and load margins, and the 5 %
-       replica current sweep. Pending: sizing:sweeps, tuneslice:spec:*.
+       replica current sweep. Pending: ``sizing:sweeps``, ``tuneslice:spec:*``.
    * - 2
      - Gm was undefined and the tails were 2.5 to 5 times too large, so
        gm_low failed at every corner.
@@ -57,7 +57,7 @@ most serious first, with the state of their cover in this repository.
        code 63.
      - Not built. The gm bench of the tuneslice schematic (step 6) and the
        sizing study (step 3), with gmc checked by hand against
-       2 pi 2 MHz 2 pF. Pending: tuneslice:spec:*, sizing:sweeps.
+       2 pi 2 MHz 2 pF. Pending: ``tuneslice:spec:*``, ``sizing:sweeps``.
    * - 3
      - No bench closed the common-mode loop, so swapped CMFB inputs or a
        ringing loop would sign off.
@@ -65,8 +65,8 @@ most serious first, with the state of their cover in this repository.
      - gm and hd3 tie the outputs to vcm for AC only, and a cmfb bench
        runs with free outputs from 0 V and from vdd.
      - Not built. The cmfb bench (step 6) and the fault
-       cmfb_inputs_swapped (step 7). Pending: tuneslice:spec:*,
-       fault:cmfb_inputs_swapped.
+       cmfb_inputs_swapped (step 7). Pending: ``tuneslice:spec:*``,
+       ``fault:cmfb_inputs_swapped``.
    * - 4
      - A dead binary unit still raises the output by about 1e-5 LSB, so a
        missing code counted as monotonic.
@@ -76,7 +76,7 @@ most serious first, with the state of their cover in this repository.
      - Not built. Unit tests of the linearity code just either side of
        0.1 LSB come with the static bench (step 4), the fault
        binary_drain_via_removed with the DAC layout (step 5). Pending:
-       dac6:spec:*, fault:binary_drain_via_removed.
+       ``dac6:spec:*``, ``fault:binary_drain_via_removed``.
    * - 5
      - Halving W of one unit of eight gives a carry DNL on either side of
        the bar, and a finger under 0.84 um halves below the model.
@@ -86,14 +86,14 @@ most serious first, with the state of their cover in this repository.
      - Partly built. The device check refuses a finger under the model's
        0.42 um minimum (tests/test_devices.py, w = 0.415 um). The fault
        unary_w_halved comes with the DAC layout (step 5). Pending:
-       fault:unary_w_halved.
+       ``fault:unary_w_halved``.
    * - 6
      - A short made through the generator's own calls reaches both views,
        so LVS passes.
      - serious
      - Connectivity faults insert or remove raw shapes in the layout only.
      - Not built. unary_gate_short comes with the DAC layout (step 5).
-       Pending: fault:unary_gate_short.
+       Pending: ``fault:unary_gate_short``.
    * - 7
      - Wildcard pending rows let a met row be listed again, so a
        regression could end SIGNOFF OPEN with CI green.
@@ -103,7 +103,7 @@ most serious first, with the state of their cover in this repository.
      - Built for prims. Every signoff run holds the lock check, and the
        rows mirror_copy and mirror_p_copy are not on the pending list, so a
        miss ends prims in SIGNOFF FAIL and fails .ci/run. The rows
-       dac6:drc, lvs, pex and faults and the same rows of tuneslice were
+       ``dac6:drc``, lvs, pex and faults and the same rows of tuneslice were
        dropped, because nothing fails under them while the cells have no
        layout; their checks gate as soon as a layout is listed.
    * - 8
@@ -115,19 +115,19 @@ most serious first, with the state of their cover in this repository.
        stays at most vdd - 0.35 V.
      - Not built. tuneslice static at ss (step 7) and the iout operating
        point at ss -40 C, a corner of tuneslice now (case 3 below).
-       Pending: tuneslice:spec:*.
+       Pending: ``tuneslice:spec:*``.
    * - 9
      - Degeneration for HD3 cuts the gm span below the 1.86 needed.
      - serious
      - HD3 stays a stretch row; degeneration only if the span still closes.
-     - Not built. gm and hd3 benches (step 6). Pending: tuneslice:spec:*.
+     - Not built. gm and hd3 benches (step 6). Pending: ``tuneslice:spec:*``.
    * - 10
      - The supply budget left out the base-current branch and counted iref
        twice.
      - minor
      - Supply is the current into vdd; budget 33.25 uA.
      - Not built. idd_full_ua at every corner and a hand sum of branch
-       currents (step 6). Pending: tuneslice:spec:*.
+       currents (step 6). Pending: ``tuneslice:spec:*``.
    * - 11
      - The static bench already exceeds its time budget.
      - minor
@@ -163,8 +163,8 @@ decks and report are in studies/ (report: "Plan review cases", run with
        study a 2.2/1.2 nfet_01v8 drops 0.156 V to 0.215 V over both codes
        and five corners, and vcm stays within 0.643 V to 0.828 V.
      - Not built. The tuneslice schematic (step 6) with tail and load
-       margins at codes 0 and 63 at every corner. Pending: sizing:sweeps,
-       tuneslice:spec:*.
+       margins at codes 0 and 63 at every corner. Pending: ``sizing:sweeps``,
+       ``tuneslice:spec:*``.
    * - 2
      - A common-mode loop that rings can pass cm_start read as the first
        entry into the 20 mV band: the synthetic case enters at 194.7 ns and
@@ -175,7 +175,7 @@ decks and report are in studies/ (report: "Plan review cases", run with
        an observation time after it; vocm_err_mv is the worst error over a
        final window. Each is tested on a ringing waveform.
      - Not built. The cmfb bench (step 6) and the settle check (step 4)
-       with its tests. Pending: tuneslice:spec:*, dac6:spec:*.
+       with its tests. Pending: ``tuneslice:spec:*``, ``dac6:spec:*``.
    * - 3
      - The gating corners miss ss -40 C and ff 85 C. The DAC unit's
        compliance is worst at ff 85 C (3.09 % against 2.32 % at ss 85 C
@@ -187,7 +187,7 @@ decks and report are in studies/ (report: "Plan review cases", run with
        1.08 V.
      - Built. signoff/prims.toml, dac6.toml and tuneslice.toml list both
        corners; the prims rows are met there (doc/prims.rst). The dac6 and
-       tuneslice rows gate at them once built. Pending: crossings:run,
+       tuneslice rows gate at them once built. Pending: ``crossings:run``,
        until the blocks exist.
 
 4. Rules for parts not built yet
