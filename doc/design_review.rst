@@ -8,7 +8,7 @@ Design review
 1. Scope
 --------
 
-The plan of roadbed (roadbed architecture) was reviewed twice before any
+The plan of roadbed (roadbed architecture) had two reviews before any
 block was built. The first review, "Design review of the first plan", found
 eleven faults. A second review of the plan and the specification filed three
 more cases. Each finding is listed below with its failing case, its severity,

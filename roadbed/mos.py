@@ -15,6 +15,7 @@ import klayout.db as db
 
 from . import tech
 from .cell import Cell
+from .cuts import column, spread
 from .devices import check_count, check_device
 from .errors import RoadbedError
 
@@ -31,32 +32,6 @@ TAP_MARGIN = 0.60      # tap row past the diffusion ends, room for the tap pads
 RAIL_GAP = 0.10        # tap row to the first rail
 RAIL_H = 0.30          # met2 rail: via.1a + 2 m2.4 with room
 VIA_END = 0.085        # via.5a and m2.5
-
-
-def fits(count, span, size, space):
-    """Cuts of one size that fit in a span."""
-    return max(0, math.floor((span + space) / (size + space) + 1e-9)) if count is None else count
-
-
-def column(y0, y1, size, space, margin):
-    """Evenly pitched cut positions (lower edges) centred in [y0 + margin, y1 - margin]."""
-    count = fits(None, y1 - y0 - 2 * margin, size, space)
-    if count == 0:
-        return []
-    span = count * size + (count - 1) * space
-    start = tech.snap(math.floor(((y0 + y1 - span) / 2) / tech.GRID + 1e-9) * tech.GRID)
-    return [tech.snap(start + i * (size + space)) for i in range(count)]
-
-
-def spread(x0, x1, size, space):
-    """Cut positions from x0 to x1 - size, both ends flush, gaps at least space."""
-    count = fits(None, x1 - x0, size, space)
-    if count < 2:
-        return [tech.snap(x0)] if count else []
-    gap = (x1 - x0 - count * size) / (count - 1)
-    gap = tech.snap(math.floor(gap / tech.GRID + 1e-9) * tech.GRID)
-    xs = [tech.snap(x0 + i * (size + gap)) for i in range(count - 1)]
-    return xs + [tech.snap(x1 - size)]
 
 
 class Row:

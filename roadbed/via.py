@@ -6,6 +6,7 @@ import math
 
 from . import tech
 from .cell import Cell
+from .cuts import column
 from .errors import RoadbedError
 
 
@@ -17,16 +18,11 @@ def cut_margin(cut):
 def cut_array(cut, w, h):
     """Lower-left corners of the cuts that fit in a w by h pad, centred."""
     size, space, margin = tech.CUT_SIZE[cut], tech.CUT_SPACE[cut], cut_margin(cut)
-    spots = []
-    for span in (w, h):
-        count = math.floor((span - 2 * margin + space) / (size + space) + 1e-9)
-        if count < 1:
-            raise RoadbedError(f"a {w} by {h} um via stack has no room for one {cut}; "
-                               f"it needs {tech.snap(size + 2 * margin)} um a side")
-        total = count * size + (count - 1) * space
-        start = math.floor((span - total) / 2 / tech.GRID + 1e-9) * tech.GRID
-        spots.append([tech.snap(start + i * (size + space)) for i in range(count)])
-    return [(x, y) for x in spots[0] for y in spots[1]]
+    columns, rows = column(0, w, size, space, margin), column(0, h, size, space, margin)
+    if not columns or not rows:
+        raise RoadbedError(f"a {w} by {h} um via stack has no room for one {cut}; "
+                           f"it needs {tech.snap(size + 2 * margin)} um a side")
+    return [(x, y) for x in columns for y in rows]
 
 
 def via_stack(bottom, top, w, h, name=None):
