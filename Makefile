@@ -5,12 +5,16 @@
 NAME   ?= prims
 CORNER ?= tt
 VDD    ?= 1.08
+RUNS   ?= 40
+SEED   ?= 7
 PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
 BUILD  := build
 
 CONFIG  = signoff/$(NAME).toml
 
-.PHONY: layout drc lvs pex bench signoff test
+BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG))
+
+.PHONY: layout drc lvs pex bench mc signoff test
 
 # ----------------------------------------------------------------------------
 # Build
@@ -28,9 +32,10 @@ drc lvs pex: layout
 	signoff run $(CONFIG) --only $@
 
 bench: layout
-	@for bench in $$(sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG)); do \
-		signoff sim $(CONFIG) $$bench --corner $(CORNER) --at vdd=$(VDD) || exit 1; \
-	done
+	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --at vdd=$(VDD)
+
+mc: layout
+	signoff sim $(CONFIG) $(BENCHES) --samples $(RUNS) --seed $(SEED)
 
 signoff: layout
 	signoff run $(CONFIG)

@@ -17,8 +17,10 @@ vout  dx   dout  0
 .control
 op
 let iout = i(vout)
-let copy_err_pct = abs(iout / 4e-6 - 1) * 100
+let copy_dev_pct = (iout / @iin[dc] - 1) * 100
+let copy_err_pct = abs(copy_dev_pct)
 print iout
+print copy_dev_pct
 print copy_err_pct
 .endc
 .end

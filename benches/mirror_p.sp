@@ -17,8 +17,10 @@ vout  dout dx    0
 .control
 op
 let iout = i(vout)
-let copy_err_pct = abs(iout / (2 * 1e-6) - 1) * 100
+let copy_dev_pct = (iout / (2 * @iin[dc]) - 1) * 100
+let copy_err_pct = abs(copy_dev_pct)
 print iout
+print copy_dev_pct
 print copy_err_pct
 .endc
 .end

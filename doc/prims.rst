@@ -182,3 +182,29 @@ mirror_p_copy  0.050 %   0.047 %   0.056 %   0.060 %   0.044 %   at most 0.5 %
 On the schematic netlists the same benches give 1.9e-10 % and 3.5e-11 %
 at tt (``signoff sim signoff/prims.toml mirror --corner tt --schematic``),
 so the error above comes from the extracted wiring.
+
+9. Mismatch
+-----------
+
+The mirror benches also print the signed copy deviation, and two stretch
+rows of signoff/prims.toml take its standard deviation over 40 mismatch
+samples at tt, 1.08 V, with signoff's fixed seeds. The figures of the same
+run are listed below, beside a hand estimate. The estimate takes the kit's
+threshold mismatch coefficient alone (sw_mm_vth0, 3.356 mV um for nfet_01v8
+and 10.89 mV um for pfet_01v8_lvt, over the root of each finger's area),
+combines the fingers of each device, and multiplies the threshold difference
+by gm/Id of one device. gm/Id comes from an operating point of the schematic
+devices (``ngspice -b mirror_gmid.sp`` in studies/).
+
+===================  ============  ===========  ================  ============
+Row                  Sigma, 40     gm/Id (1/V)  Sigma of VT       Hand
+                     samples                    difference (mV)   estimate
+===================  ============  ===========  ================  ============
+mirror_copy_sigma    2.21 %        17.1         1.19              2.03 %
+mirror_p_copy_sigma  2.56 %        6.49         4.71              3.06 %
+===================  ============  ===========  ================  ============
+
+The estimate leaves out the kit's other mismatch terms, and a standard
+deviation from 40 samples has a spread of about 11 %, so agreement within
+about 20 % is all that is expected. Both figures lie under the 3 % stretch
+bound, which gates nothing.

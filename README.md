@@ -45,6 +45,7 @@ The make targets are listed below. NAME selects a configuration in signoff/.
 | make layout NAME=prims | runs blocks/NAME.py, writes build/CELL.gds and build/CELL.spice, runs the device check on every netlist |
 | make drc NAME=prims (also lvs, pex) | signoff run with --only for that check |
 | make bench NAME=prims CORNER=ss VDD=1.08 | signoff sim of every bench of the configuration at that corner and supply |
+| make mc NAME=prims RUNS=40 SEED=7 | signoff sim of every bench with that many mismatch samples and that seed |
 | make signoff NAME=prims | the whole signoff run |
 | make test | the pytest suite |
 
