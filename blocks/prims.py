@@ -30,19 +30,19 @@ def mirror_p():
     core = mirror("pfet_01v8_lvt", w=1, l=4, ratio=(1, 2), fingers=2, dummies=True,
                   name="mirror_p_core", rail_height=0.4, reach=reach)
     top = Cell("mirror_p")
-    top.place(core, 0, 0)
+    placed = top.place(core, 0, 0)
 
     # Drain and source rails, one stack each at the rail's far end
-    x = core.bbox.right - reach + STACK_GAP
+    x = placed.box(core.bbox).right - reach + STACK_GAP
     for net, width in widths.items():
-        _, rail = core.ports[net]
+        _, rail = placed.port(net)
         stack = via_stack("met2", "met4", width, rail.height())
         top.place(stack, round(x, 3), rail.bottom)
         top.port(net, "met4", db.DBox(x, rail.bottom, x + width, rail.top))
         x += width + STACK_GAP
 
     # Bulk: a stack from li beside the tap row, bridged on li and met1
-    _, pad = core.ports["b"]
+    _, pad = placed.port("b")
     size = 0.8
     sx, sy = round(pad.left - 0.06 - 0.30 - size, 3), round(pad.center().y - size / 2, 3)
     top.place(via_stack("li", "met4", size, size), sx, sy)

@@ -144,7 +144,7 @@ mos_n         nfet_01v8        0.42 / 0.15   1          one transistor
 ============  ===============  ============  =========  ============================
 
 The run that gave the figures below is ``signoff run signoff/prims.toml``
-(signoff 1.6c) on commit 6216802, with parasitics = "rc". It ended SIGNOFF
+(signoff 1.6c) on commit 8fa24e0, with parasitics = "rc". It ended SIGNOFF
 OPEN, with every cell clean in drc, lvs and pex and the pair_offset row the
 only open item. The area and wiring capacitance of each cell are listed
 below.

@@ -103,7 +103,6 @@ class Cell:
         self.top = self.layout.create_cell(name)
         self.ports = {}
         self.subckt = Subckt(name)
-        self.rings = []
         self.children = {}
         self._copied = {}
         self._count = {"M": 0, "I": 0}
@@ -232,7 +231,7 @@ class Cell:
     # Output -----------------------------------------------------------------
 
     def write(self, path):
-        """Writes the GDS, and the ring rules of any guard ring beside it."""
+        """Writes the GDS, making the folder."""
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
