@@ -14,7 +14,7 @@ CONFIG  = signoff/$(NAME).toml
 
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG))
 
-.PHONY: layout drc lvs pex bench mc signoff test
+.PHONY: layout ringcheck drc lvs pex bench mc signoff test
 
 # ----------------------------------------------------------------------------
 # Build
@@ -23,6 +23,10 @@ BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFI
 layout:
 	$(PYTHON) blocks/$(NAME).py $(BUILD)
 	$(PYTHON) -m roadbed.netcheck $$(cat $(BUILD)/$(NAME).list)
+
+# Checks the built GDS as it stands, so a damaged layout is never rebuilt first
+ringcheck:
+	$(PYTHON) -m roadbed.ringcheck --list $(BUILD)/$(NAME).rings
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -13,7 +13,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from roadbed import Cell, mirror, mos, via_stack  # noqa: E402
+from roadbed import Cell, guard_ring, mirror, mos, pair, via_stack  # noqa: E402
 
 STACK_GAP = 0.30       # m3.2 and m4.2 between stacks on neighbouring rails
 
@@ -57,6 +57,23 @@ def mirror_multi():
     return mirror("nfet_01v8_lvt", w=0.42, l=0.35, ratio=(2, 1, 3), fingers=2, dummies=2, name="mirror_multi")
 
 
+def pair_n():
+    """The transconductor's input pair in one row, inside a substrate ring."""
+    cell = pair("nfet_01v8_lvt", w=4, l=1, fingers=4, pattern="ABBA", dummies=True, name="pair_n")
+    return guard_ring(cell, "psub_tap")
+
+
+def pair_nr():
+    """A smaller pair in two rows, ABBA over BAAB."""
+    return pair("nfet_01v8_lvt", w=2, l=0.5, fingers=8, pattern="ABBA/BAAB", dummies=True, name="pair_nr")
+
+
+def mirror_pr():
+    """A 1:1 pfet_01v8_lvt mirror inside an n-well ring."""
+    cell = mirror("pfet_01v8_lvt", w=1, l=1, ratio=(1, 1), fingers=4, dummies=True, name="mirror_pr")
+    return guard_ring(cell, "nwell_tap")
+
+
 def devices():
     """Single transistors of the three allowed kinds, each with its tap row."""
     return [mos("nfet_01v8_lvt", w=4, l=1, fingers=2, name="mos_nlvt"),
@@ -66,12 +83,15 @@ def devices():
 
 def main(build):
     build = Path(build)
-    cells = [mirror_n(), mirror_p(), mirror_multi()] + devices()
-    written = []
+    cells = [mirror_n(), mirror_p(), mirror_multi(), mirror_pr(), pair_n(), pair_nr()] + devices()
+    written, ringed = [], []
     for cell in cells:
-        cell.write(build / f"{cell.name}.gds")
+        gds = cell.write(build / f"{cell.name}.gds")
         written.append(cell.netlist(build / f"{cell.name}.spice"))
+        if cell.rings:
+            ringed.append(gds)
     (build / "prims.list").write_text("".join(f"{path}\n" for path in written))
+    (build / "prims.rings").write_text("".join(f"{path}\n" for path in ringed))
     for cell in cells:
         box = cell.bbox
         print(f"{cell.name:12s} {box.width():7.2f} x {box.height():5.2f} um")

@@ -6,6 +6,8 @@ from .cell import Cell
 from .errors import RoadbedError
 from .mirror import mirror
 from .mos import mos
+from .pair import pair
+from .ring import guard_ring
 from .via import via_stack
 
-__all__ = ["Cell", "RoadbedError", "mirror", "mos", "via_stack"]
+__all__ = ["Cell", "RoadbedError", "guard_ring", "mirror", "mos", "pair", "via_stack"]

@@ -3,6 +3,7 @@
 # ============================================================================
 """The Cell: a klayout.db layout with one top cell and its subcircuit."""
 
+import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -10,6 +11,9 @@ import klayout.db as db
 
 from . import tech
 from .errors import RoadbedError
+
+
+RING_FORMAT = "roadbed ring rules 1"
 
 
 # ----------------------------------------------------------------------------
@@ -104,6 +108,7 @@ class Cell:
         self.ports = {}
         self.subckt = Subckt(name)
         self.children = {}
+        self.rings = []
         self._copied = {}
         self._count = {"M": 0, "I": 0}
 
@@ -176,6 +181,10 @@ class Cell:
         trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
         self.top.insert(db.DCellInstArray(index, trans))
 
+        # Ring rules stay in the child's own coordinates, named by its cell
+        known = {rule["name"] for rule in self.rings}
+        self.rings += [rule for rule in child.rings if rule["name"] not in known]
+
         if not child.subckt.empty():
             known = self.children.get(child.name)
             if known is not None and known.subckt.text() != child.subckt.text():
@@ -231,10 +240,16 @@ class Cell:
     # Output -----------------------------------------------------------------
 
     def write(self, path):
-        """Writes the GDS, making the folder."""
+        """Writes the GDS, making the folder, and the ring rules beside it (NAME.ring.json)."""
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
+        rules = path.with_suffix(".ring.json")
+        if self.rings:
+            text = json.dumps({"format": RING_FORMAT, "top": self.name, "rings": self.rings}, indent=2)
+            rules.write_text(text + "\n")
+        elif rules.exists():
+            rules.unlink()
         return path
 
     def netlist(self, path):

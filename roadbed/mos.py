@@ -7,6 +7,10 @@ The row lies with its diffusion from (0, 0) to (length, w). Gates run
 vertically, and each source/drain region carries a contact column from
 licon up to a met1 strip. The shared gate line sits above the diffusion, the
 dummy gate pads, the tap row and the met2 rails below it.
+
+A region given as a pair of nets (left, right) is a break in the diffusion:
+the left island ends with a column on the first net, and the next island
+starts, one diffusion space later, with a column on the second.
 """
 
 import math
@@ -52,26 +56,51 @@ class Row:
         self.sources = set(sources)
         self.kind = tech.DEVICES[device]["type"]
         self.pitch = tech.snap(self.l + SD)
-        self.length = tech.snap(len(gate_nets) * self.pitch + SD)
         self.strip_y = [0.0, self.w]
         self.rails = {}
+        self.heads = []
+        self._place()
+
+    def _place(self):
+        """x of every contact column, gate and diffusion island, left to right."""
+        self.columns, self.gate_xs, self.islands = [], [], []
+        self.sides = []            # (left column, right column) of each finger
+        x, start = 0.0, 0.0
+        for region, nets in enumerate(self.diff_nets):
+            if isinstance(nets, tuple):
+                if len(nets) != 2 or region in (0, len(self.gate_nets)):
+                    raise RoadbedError(f"region {region}: a break needs two nets and a finger on each side")
+                self.columns.append((tech.snap(x + SD / 2), nets[0]))
+                self.islands.append((start, tech.snap(x + SD)))
+                x = start = tech.snap(x + SD + tech.DIFF_SPACE)
+                nets = nets[1]
+            self.columns.append((tech.snap(x + SD / 2), nets))
+            x = tech.snap(x + SD)
+            if region < len(self.gate_nets):
+                self.gate_xs.append(x)
+                self.sides.append((len(self.columns) - 1, len(self.columns)))
+                x = tech.snap(x + self.l)
+        self.islands.append((start, x))
+        self.length = x
 
     # Positions --------------------------------------------------------------
 
-    def centre(self, region):
-        return tech.snap(region * self.pitch + SD / 2)
+    def centre(self, column):
+        return self.columns[column][0]
 
     def gate_x(self, finger):
-        return tech.snap(finger * self.pitch + SD)
+        return self.gate_xs[finger]
 
     def regions(self, net):
-        return [i for i, name in enumerate(self.diff_nets) if name == net]
+        """Contact columns on a net."""
+        return [i for i, (_, name) in enumerate(self.columns) if name == net]
 
     # Fingers ----------------------------------------------------------------
 
     def draw(self):
         cell, w = self.cell, self.w
-        cell.rect("diff", 0, 0, self.length, w)
+        for x0, x1 in self.islands:
+            cell.rect("diff", x0, 0, x1, w)
         implant = "nsdm" if self.kind == "n" else "psdm"
         enc = tech.IMPLANT_DIFF_ENC
         cell.rect(implant, -enc, -enc, self.length + enc, w + enc)
@@ -82,7 +111,7 @@ class Row:
         for finger, gate in enumerate(self.gate_nets):
             x = self.gate_x(finger)
             cell.rect("poly", x, -tech.POLY_PAST_DIFF, x + self.l, w + tech.POLY_PAST_DIFF)
-            left, right = self.diff_nets[finger], self.diff_nets[finger + 1]
+            left, right = (self.columns[side][1] for side in self.sides[finger])
             if right in self.sources and left not in self.sources:
                 left, right = right, left
             cell.device(self.device, right, gate, left, self.bulk, self.w, self.l)
@@ -95,8 +124,8 @@ class Row:
         mcons = column(li_y0, li_y1, tech.CUT_SIZE["mcon"], tech.CUT_SPACE["mcon"], 0.0)
         m1_enc = tech.CUT_ABOVE["mcon"][1]
         self.strip_y = [min(li_y0, mcons[0] - m1_enc), max(li_y1, mcons[-1] + tech.CUT_SIZE["mcon"] + m1_enc)]
-        for region in range(len(self.diff_nets)):
-            x = self.centre(region)
+        for index in range(len(self.columns)):
+            x = self.centre(index)
             half = tech.LICON / 2
             for y in contacts:
                 cell.rect("licon", x - half, y, x + half, y + tech.LICON)
@@ -105,9 +134,9 @@ class Row:
                 cell.rect("mcon", x - half, y, x + half, y + tech.CUT_SIZE["mcon"])
         return self
 
-    def strip(self, region, y0=None, y1=None):
-        """The met1 strip of a region, stretched to cover y0 and y1."""
-        x = self.centre(region)
+    def strip(self, index, y0=None, y1=None):
+        """The met1 strip of a contact column, stretched to cover y0 and y1."""
+        x = self.centre(index)
         bottom = min(self.strip_y[0], y0 if y0 is not None else self.strip_y[0])
         top = max(self.strip_y[1], y1 if y1 is not None else self.strip_y[1])
         return self.cell.rect("met1", x - STRIP / 2, bottom, x + STRIP / 2, top)
@@ -140,8 +169,8 @@ class Row:
         xs = column(x0, x1, tech.LICON, tech.LICON_SPACE, tech.LICON_POLY_ENC_END)
         for x in xs:
             cell.rect("licon", x, cy, x + tech.LICON, cy + tech.LICON)
-        cell.rect("npc", xs[0] - tech.NPC_LICON_ENC, cy - tech.NPC_LICON_ENC,
-                  xs[-1] + tech.LICON + tech.NPC_LICON_ENC, cy + tech.LICON + tech.NPC_LICON_ENC)
+        npc = cell.rect("npc", xs[0] - tech.NPC_LICON_ENC, cy - tech.NPC_LICON_ENC,
+                        xs[-1] + tech.LICON + tech.NPC_LICON_ENC, cy + tech.LICON + tech.NPC_LICON_ENC)
         li_x0, li_x1 = xs[0] - tech.LI_LICON_ENC_END, xs[-1] + tech.LICON + tech.LI_LICON_ENC_END
         cell.rect("li", li_x0, cy, li_x1, cy + tech.LICON)
         mcons = column(li_x0, li_x1, tech.CUT_SIZE["mcon"], tech.CUT_SPACE["mcon"], 0.0)
@@ -156,8 +185,9 @@ class Row:
             grow = tech.snap(math.ceil(short / 2 / tech.GRID) * tech.GRID + tech.GRID)
             m1_x0, m1_x1 = tech.snap(m1_x0 - grow), tech.snap(m1_x1 + grow)
         m1 = cell.rect("met1", m1_x0, cy - side, m1_x1, cy + tech.LICON + side)
-        for region in tie:
-            self.strip(region, y1=m1.top)
+        for index in tie:
+            self.strip(index, y1=m1.top)
+        self.heads.append((net, m1, npc))
         return m1
 
     # Dummy gates and tap ----------------------------------------------------
@@ -196,28 +226,31 @@ class Row:
 
     # Rails ------------------------------------------------------------------
 
-    def draw_rails(self, nets, top, height=RAIL_H, reach=0.0):
+    def draw_rails(self, nets, top, height=RAIL_H, reach=0.0, tied=()):
         """met2 rails below the row, one per net in order from the top.
 
-        Every region's met1 strip runs down to the lowest rail, so the wiring
+        Every column's met1 strip runs down to the lowest rail, so the wiring
         of each net is alike, and a via joins it to its own rail. reach
-        extends every rail to the right, for via stacks at its end.
+        extends every rail to the right, for via stacks at its end. Columns
+        on a net in tied get no strip here; the caller ties them.
         """
         cell = self.cell
         size = tech.CUT_SIZE["via"]
         x0 = tech.snap(self.centre(0) - STRIP / 2 - 0.1)
-        x1 = tech.snap(self.centre(len(self.diff_nets) - 1) + STRIP / 2 + 0.1)
+        x1 = tech.snap(self.centre(len(self.columns) - 1) + STRIP / 2 + 0.1)
         for index, net in enumerate(nets):
             y1 = tech.snap(top - index * (height + tech.MET_SPACE["met2"]))
             self.rails[net] = cell.rect("met2", x0, y1 - height, tech.snap(x1 + reach), y1)
         lowest = min(box.bottom for box in self.rails.values())
         via_y = {net: tech.snap(box.center().y - size / 2) for net, box in self.rails.items()}
         bottom = tech.snap(min(lowest, min(via_y.values()) - VIA_END))
-        for region, net in enumerate(self.diff_nets):
-            self.strip(region, y0=bottom)
+        for index, (x, net) in enumerate(self.columns):
+            if net in tied:
+                continue
             if net not in self.rails:
-                raise RoadbedError(f"net {net} of region {region} has no rail")
-            x = tech.snap(self.centre(region) - size / 2)
+                raise RoadbedError(f"net {net} of column {index} has no rail")
+            self.strip(index, y0=bottom)
+            x = tech.snap(x - size / 2)
             cell.rect("via", x, via_y[net], x + size, via_y[net] + size)
         return self.rails
 

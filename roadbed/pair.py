@@ -1,0 +1,202 @@
+# ============================================================================
+# pair.py    Common-centroid differential pair in one or more rows
+# ============================================================================
+
+import klayout.db as db
+
+from . import tech
+from .cell import Cell
+from .devices import check_count, check_device
+from .errors import RoadbedError
+from .mos import RAIL_GAP, RAIL_H, STRIP, VIA_END, Row
+from .via import via_stack
+
+UNITS     = {"A": ("da", "ga"), "B": ("db", "gb")}
+PORTS     = ["da", "db", "ga", "gb", "s", "b"]
+RAILS     = ["da", "db", "s"]       # drain rails from the top; s lies between the drains and the next row's gates
+GATES     = ["ga", "gb"]            # gate rails from the bottom
+HEAD_GAP  = 0.14                    # head met1 to the first gate rail
+ROW_GAP   = 0.30                    # between stacked rows, above m2.2
+BUS       = 0.60                    # met3 bus and its via2 pad, wide enough for m3.6 on a 0.4 um rail
+BUS_GAP   = 0.30                    # m3.2
+ROW_RAIL  = 0.40                    # rails of stacked rows carry a via2 pad
+
+
+# ----------------------------------------------------------------------------
+# Pattern
+# ----------------------------------------------------------------------------
+
+def centroids(rows):
+    """Centroid of the A and B units, in unit pitches from the centre, y upward."""
+    places = {"A": [], "B": []}
+    for index, row in enumerate(rows):
+        for column, letter in enumerate(row):
+            places[letter].append((column - (len(row) - 1) / 2, (len(rows) - 1) / 2 - index))
+    return {letter: (sum(x for x, _ in spots) / len(spots), sum(y for _, y in spots) / len(spots))
+            for letter, spots in places.items()}
+
+
+def parse_pattern(pattern):
+    """The rows of a pattern such as 'ABBA' or 'ABBA/BAAB', refused unless A and B share a centroid."""
+    if not isinstance(pattern, str) or not pattern:
+        raise RoadbedError(f"pattern {pattern!r} is empty; give the unit order, as 'ABBA' or 'ABBA/BAAB'")
+    rows = pattern.split("/")
+    if not all(rows):
+        raise RoadbedError(f"pattern {pattern!r} has an empty row")
+    letters = sorted(set(pattern) - set(UNITS) - {"/"})
+    if letters:
+        raise RoadbedError(f"pattern {pattern!r} holds {letters[0]!r}; the units are A and B")
+    if len({len(row) for row in rows}) > 1:
+        raise RoadbedError(f"pattern {pattern!r} has rows of unequal length")
+    count = {letter: pattern.count(letter) for letter in UNITS}
+    if count["A"] != count["B"]:
+        raise RoadbedError(f"pattern {pattern!r} has {count['A']} A and {count['B']} B units; "
+                           "both devices need the same count")
+    centre = centroids(rows)
+    (ax, ay), (bx, by) = centre["A"], centre["B"]
+    if abs(ax - bx) > 1e-9 or abs(ay - by) > 1e-9:
+        raise RoadbedError(f"pattern {pattern!r} puts the A centroid at ({ax:+g}, {ay:+g}) and the B centroid "
+                           f"at ({bx:+g}, {by:+g}) unit pitches from the centre; use a common-centroid "
+                           "order such as 'ABBA' or 'ABBA/BAAB'")
+    return rows
+
+
+# ----------------------------------------------------------------------------
+# One row
+# ----------------------------------------------------------------------------
+
+def _gate_rails(cell, row, height, reach):
+    """met2 gate rails above the heads; every head's strip runs up to the top rail."""
+    size = tech.CUT_SIZE["via"]
+    x0 = tech.snap(row.centre(0) - STRIP / 2 - 0.1)
+    x1 = tech.snap(row.centre(len(row.columns) - 1) + STRIP / 2 + 0.1 + reach)
+    bottom = tech.snap(max(m1.top for _, m1, _ in row.heads) + HEAD_GAP)
+    rails = {}
+    for index, net in enumerate(GATES):
+        y0 = tech.snap(bottom + index * (height + tech.MET_SPACE["met2"]))
+        rails[net] = cell.rect("met2", x0, y0, x1, y0 + height)
+    via_y = {net: tech.snap(box.center().y - size / 2) for net, box in rails.items()}
+    top = tech.snap(max(max(box.top for box in rails.values()), max(via_y.values()) + size + VIA_END))
+    for net, m1, _ in row.heads:
+        x = tech.snap(m1.center().x)
+        cell.rect("met1", tech.snap(x - STRIP / 2), m1.bottom, tech.snap(x + STRIP / 2), top)
+        cell.rect("via", tech.snap(x - size / 2), via_y[net], tech.snap(x - size / 2 + size), via_y[net] + size)
+    return rails
+
+
+def _row(cell, device, w, l, letters, per, ends, height=RAIL_H, reach=0.0):
+    """Draws one row of units with dummy islands at both ends, and makes the six ports."""
+    diff, gates, units = [], [], []
+    if ends:
+        diff += ["b"] * ends + [("b", "s")]
+        gates += ["b"] * ends
+    else:
+        diff.append("s")
+    for letter in letters:
+        drain, gate = UNITS[letter]
+        units.append((gate, list(range(len(gates), len(gates) + per))))
+        for finger in range(per):
+            gates.append(gate)
+            diff.append(drain if finger % 2 == 0 else "s")
+    if ends:
+        diff[-1] = ("s", "b")
+        gates += ["b"] * ends
+        diff += ["b"] * ends
+
+    row = Row(cell, device, w, l, diff, gates, "b", dummies=[i for i, g in enumerate(gates) if g == "b"]).draw()
+
+    # Gate heads, one per unit, under one npc
+    for gate, fingers in units:
+        row.gate_line(fingers, gate)
+    npcs = [npc for _, _, npc in row.heads]
+    cell.rect("npc", min(box.left for box in npcs), npcs[0].bottom, max(box.right for box in npcs), npcs[0].top)
+    gate_rails = _gate_rails(cell, row, height, reach)
+
+    # Tap row, dummy gates and dummy diffusions on the bulk
+    tap, tap_li, pads = row.tap()
+    if ends:
+        row.dummy_pads(tap_li)
+        tied = row.regions("b")
+        middle = row.length / 2
+        for pad, group in ((pads[0], [i for i in tied if row.centre(i) < middle]),
+                           (pads[1], [i for i in tied if row.centre(i) > middle])):
+            for index in group:
+                row.strip(index, y0=pad.bottom)
+            xs = [row.centre(i) for i in group]
+            cell.rect("met1", tech.snap(min(pad.left, min(xs) - STRIP / 2)), pad.bottom,
+                      tech.snap(max(pad.right, max(xs) + STRIP / 2)), pad.top)
+    row.well([db.DBox(0, 0, row.length, row.w), tap])
+    rails = row.draw_rails(RAILS, top=tech.snap(tap.bottom - RAIL_GAP), height=height, reach=reach, tied={"b"})
+
+    boxes = dict(rails, **gate_rails)
+    for net in PORTS[:-1]:
+        cell.port(net, "met2", boxes[net])
+    cell.port("b", "met1", pads[0])
+    return row
+
+
+# ----------------------------------------------------------------------------
+# Pair
+# ----------------------------------------------------------------------------
+
+def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
+    """A differential pair of two devices of `fingers` fingers each, in the unit order of pattern.
+
+    Each letter is one unit of fingers / (A count) fingers, which must be
+    even, so that a unit's drains lie between its gates and its sources are
+    outermost. Rows are separated by '/', the first on top. dummies is True
+    for one dummy finger at each row end, or a count per end; dummies stand
+    on their own diffusion with gate, source and drain on the bulk. Ports
+    da, db, ga, gb, s on met2 and b on met1.
+    """
+    check_device(device, w, l)
+    check_count("fingers", fingers)
+    rows = parse_pattern(pattern)
+    units = pattern.count("A")
+    if fingers % units or (fingers // units) % 2:
+        suggest = 2 * units * max(1, round(fingers / (2 * units)))
+        raise RoadbedError(f"fingers={fingers} over the {units} A units of {pattern!r} is not an even count a unit; "
+                           f"each unit shares its drain between two gates, so use a multiple of {2 * units}, "
+                           f"such as fingers={suggest}")
+    per = fingers // units
+    ends = int(dummies) if isinstance(dummies, bool) else check_count("dummies", dummies, least=0)
+    name = name or f"pair_{device}_w{tech.nm(w)}_l{tech.nm(l)}_f{fingers}_{pattern.replace('/', '_')}"
+
+    cell = Cell(name)
+    cell.pattern = rows
+    cell.centroids = centroids(rows)
+    if len(rows) == 1:
+        _row(cell, device, w, l, rows[0], per, ends)
+        return cell
+
+    # Stacked rows, joined by met3 buses at the right end of their rails
+    reach = tech.snap(len(PORTS[:-1]) * (BUS + BUS_GAP) + BUS_GAP)
+    children = []
+    for index, letters in enumerate(rows):
+        child = Cell(f"{name}_row{index + 1}")
+        row = _row(child, device, w, l, letters, per, ends, height=ROW_RAIL, reach=reach)
+        children.append(child)
+    pitch = tech.snap(children[0].bbox.height() + ROW_GAP)
+    placed = [cell.place(child, 0, tech.snap(-index * pitch)) for index, child in enumerate(children)]
+
+    right = tech.snap(max(box.right for box in (placed[0].port(net)[1] for net in PORTS[:-1])) - reach)
+    stack = via_stack("met2", "met3", BUS, ROW_RAIL)
+    for index, net in enumerate(PORTS[:-1]):
+        x = tech.snap(right + BUS_GAP + index * (BUS + BUS_GAP))
+        boxes = [spot.port(net)[1] for spot in placed]
+        for box in boxes:
+            cell.place(stack, x, box.bottom)
+        cell.rect("met3", x, boxes[-1].bottom, tech.snap(x + BUS), boxes[0].top)
+
+    pads = [spot.port("b")[1] for spot in placed]
+    cell.rect("met1", pads[0].left, pads[-1].bottom, pads[0].right, pads[0].top)
+    if row.kind == "p":
+        wells = [spot.box(db.Region(child.top.begin_shapes_rec(child.layer("nwell"))).bbox().to_dtype(tech.DBU))
+                 for spot, child in zip(placed, children)]
+        cell.rect("nwell", min(box.left for box in wells), min(box.bottom for box in wells),
+                  max(box.right for box in wells), max(box.top for box in wells))
+
+    for net in PORTS:
+        layer, box = placed[0].port(net)
+        cell.port(net, layer, box)
+    return cell
