@@ -11,16 +11,19 @@ Design review
 The plan of roadbed (roadbed architecture) had two reviews before any
 block was built. The first review, "Design review of the first plan", found
 eleven faults. A second review of the plan and the specification filed three
-more cases. Each finding is listed below with its failing case, its severity,
-the fix and the test or run that shows the fix. A row whose test is not built
-yet names the part that brings it, and its item stands on signoff/pending.
+more cases. After the first primitives landed, "Layout review of the first
+primitives" found five faults that DRC, LVS and extraction cannot see, and
+"Review of the changed plan" five more. Each finding is listed below with its
+failing case, its severity, the fix and the test or run that shows the fix. A
+row whose test is not built yet names the part that brings it, and its item
+stands on signoff/pending where the locked list has one.
 
 The parts named below follow the order of work in roadbed architecture,
-section 6: the primitives (step 1, built), pair and guard ring (step 2), the
-sizing study and source array (step 3), the decoder and static bench
-(step 4), the dac6 layout (step 5), the transconductor schematic (step 6),
-the tuneslice layout (step 7) and the crossings and long Monte Carlo
-(step 8).
+section 6: the primitives (step 1, built), pair and guard ring (step 2,
+built), the primitive repairs of the layout review, the sizing study and
+source array (step 3), the decoder and static bench (step 4), the dac6 layout
+(step 5), the transconductor schematic (step 6), the tuneslice layout
+(step 7) and the crossings and long Monte Carlo (step 8).
 
 2. First review
 ---------------
@@ -101,8 +104,10 @@ most serious first, with the state of their cover in this repository.
      - The locked list names checks of unbuilt blocks only and is narrowed
        after each block's first whole run.
      - Built for prims. Every signoff run holds the lock check, and the
-       rows mirror_copy and mirror_p_copy are not on the pending list, so a
-       miss ends prims in SIGNOFF FAIL and fails .ci/run. The rows
+       rows mirror_copy, mirror_p_copy and pair_offset are not on the
+       pending list, so a miss ends prims in SIGNOFF FAIL and fails
+       .ci/run. ``prims:spec:pair_offset*`` was dropped once pair_n was
+       built and met the row. The rows
        ``dac6:drc``, lvs, pex and faults and the same rows of tuneslice were
        dropped, because nothing fails under them while the cells have no
        layout; their checks gate as soon as a layout is listed.
@@ -190,7 +195,116 @@ decks and report are in studies/ (report: "Plan review cases", run with
        tuneslice rows gate at them once built. Pending: ``crossings:run``,
        until the blocks exist.
 
-4. Rules for parts not built yet
+4. Layout review of the first primitives
+---------------------------------------
+
+The five faults of "Layout review of the first primitives" are listed below,
+with the state of their cover. Roadbed architecture, section 2.5, holds the
+layout rules that follow from them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - L1
+     - Diffusion stress differs between matched fingers, and neither the
+       netlist nor Magic's extraction sets sa and sb, so mirror_n's copy
+       error of +1.49 % is invisible.
+     - serious
+     - Identical sets of sa and sb for matched devices, sa and sb in the
+       netlist, an own stress check.
+     - Not built. The primitive repairs bring them. The one-row pair_n of
+       this release has the same fault (doc/prims.rst, section 15). The
+       two-row pair_nr gives A and B the same positions.
+   * - L2
+     - interleave() falls back to a plain spread for two or more odd unit
+       counts, so (1, 3) gives B A B B.
+     - serious
+     - Refuse orders whose centroids differ, with an error naming the ratio.
+     - Partly built. pair() refuses a pattern whose A and B centroids or
+       counts differ, naming the pattern (tests/test_pair.py). The mirror's
+       refusal comes with the primitive repairs.
+   * - L3
+     - Tap rows are strapped in li only, about 1.8 kOhm end to end.
+     - serious
+     - met1 strap along every tap row, end pads on one net.
+     - Partly built. The guard ring's tap band carries li and met1 over its
+       whole length, with mcon rows along every side. The tap rows of the
+       rows come with the primitive repairs.
+   * - L4
+     - No tiling contract: abutted cells break m1.2 and nwell.2a, and
+       place(mirror=True) flips about x = 0.
+     - serious
+     - prBoundary with half the governing spacing; place() anchors its
+       corner.
+     - Not built. The primitive repairs bring it with an abutment cell.
+   * - L5
+     - The gate-tied reference rail runs beside out1 but not out2.
+     - serious
+     - The source rail between the gate-tied rail and the outputs.
+     - Partly built. The pair keeps its gate rails above the row and the
+       source rail between its drain rails and the next row's gate rails.
+       The mirror's rail order comes with the primitive repairs.
+
+5. Review of the changed plan
+-----------------------------
+
+The five cases of "Review of the changed plan" are listed below, with the
+state of their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - R1
+     - An ideal reference on the PMOS diode gives a false operating point
+       (vbp at -2.2e5 V at ss -40 C and ff -40 C).
+     - serious
+     - iref sinks into an nfet_01v8 diode mirrored into the PMOS replica,
+       and every bench checks vbp, vcasc and the LSB.
+     - Not built. The sizing study (step 3) and every dac6 bench. Pending:
+       ``sizing:sweeps``, ``dac6:spec:*``.
+   * - R2
+     - With the trapezoidal method the output alternates between 22.4 and
+       9.1 uA 10 us after a 0 to 63 step.
+     - serious
+     - method=gear in every transient bench, and a held code compared with
+       an operating point.
+     - Not built. The static and settle benches (steps 4 and 5). Pending:
+       ``dac6:spec:*``.
+   * - R3
+     - Rule 2 as first written refused the user's own source_array call.
+     - serious
+     - Single-unit segments are exempt.
+     - Not built. The source_array test of the user's call (step 3).
+       Pending: ``roadbed:source_array``.
+   * - R4
+     - A one-row D A B B A D pair of nfet_01v8_lvt 4/1 gives -2.3 % of
+       current from diffusion stress, and any shared diffusion gives
+       unequal sets of sa and sb.
+     - serious
+     - One island a finger or two rows; the stress check works per device
+       with limits of 0.1 % and 20 uV.
+     - Not built. pair_n of this release is that one-row pair, and its
+       extracted offset (5.9 uV at most) does not include stress. The
+       repair and the stress check come with the primitive repairs.
+   * - R5
+     - The switch used as the cascode fails settling.
+     - minor
+     - The variant is dropped.
+     - None needed.
+
+6. Rules for parts not built yet
 --------------------------------
 
 The second review sets the rules below for parts that later steps build.
@@ -207,7 +321,7 @@ Each stands in the reason of its pending row too.
   lies outside 1 LSB of its final value. Its check is tested on a ringing
   waveform as well as an RC step.
 
-5. Other findings
+7. Other findings
 -----------------
 
 The second review's study found that the headroom table of roadbed
