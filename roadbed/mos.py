@@ -55,7 +55,6 @@ class Row:
         self.dummies = set(dummies)
         self.sources = set(sources)
         self.kind = tech.DEVICES[device]["type"]
-        self.pitch = tech.snap(self.l + SD)
         self.strip_y = [0.0, self.w]
         self.rails = {}
         self.heads = []

@@ -174,7 +174,7 @@ def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
     children = []
     for index, letters in enumerate(rows):
         child = Cell(f"{name}_row{index + 1}")
-        row = _row(child, device, w, l, letters, per, ends, height=ROW_RAIL, reach=reach)
+        _row(child, device, w, l, letters, per, ends, height=ROW_RAIL, reach=reach)
         children.append(child)
     pitch = tech.snap(children[0].bbox.height() + ROW_GAP)
     placed = [cell.place(child, 0, tech.snap(-index * pitch)) for index, child in enumerate(children)]
@@ -190,7 +190,7 @@ def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
 
     pads = [spot.port("b")[1] for spot in placed]
     cell.rect("met1", pads[0].left, pads[-1].bottom, pads[0].right, pads[0].top)
-    if row.kind == "p":
+    if tech.DEVICES[device]["type"] == "p":
         wells = [spot.box(db.Region(child.top.begin_shapes_rec(child.layer("nwell"))).bbox().to_dtype(tech.DBU))
                  for spot, child in zip(placed, children)]
         cell.rect("nwell", min(box.left for box in wells), min(box.bottom for box in wells),
