@@ -132,7 +132,6 @@ def _row(cell, device, w, l, letters, per, ends, height=RAIL_H, reach=0.0):
     for net in PORTS[:-1]:
         cell.port(net, "met2", boxes[net])
     cell.port("b", "met1", pads[0])
-    return row
 
 
 # ----------------------------------------------------------------------------
@@ -163,7 +162,6 @@ def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
     name = name or f"pair_{device}_w{tech.nm(w)}_l{tech.nm(l)}_f{fingers}_{pattern.replace('/', '_')}"
 
     cell = Cell(name)
-    cell.pattern = rows
     cell.centroids = centroids(rows)
     if len(rows) == 1:
         _row(cell, device, w, l, rows[0], per, ends)
