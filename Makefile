@@ -14,7 +14,7 @@ CONFIG  = signoff/$(NAME).toml
 
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG))
 
-.PHONY: layout ringcheck drc lvs pex bench mc signoff test
+.PHONY: layout ringcheck stress drc lvs pex bench mc signoff test
 
 # ----------------------------------------------------------------------------
 # Build
@@ -24,9 +24,12 @@ layout:
 	$(PYTHON) blocks/$(NAME).py $(BUILD)
 	$(PYTHON) -m roadbed.netcheck $$(cat $(BUILD)/$(NAME).list)
 
-# Checks the built GDS as it stands, so a damaged layout is never rebuilt first
+# Check the built GDS as it stands, so a damaged layout is never rebuilt first
 ringcheck:
 	$(PYTHON) -m roadbed.ringcheck --list $(BUILD)/$(NAME).rings
+
+stress:
+	$(PYTHON) -m roadbed.stress --list $(BUILD)/$(NAME).stress
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -138,8 +138,8 @@ most serious first, with the state of their cover in this repository.
      - minor
      - Each code is held only until the residue is below 0.01 LSB; the CI
        time of each step is recorded.
-     - Partly built. doc/ci_budget.rst records the measured time of each CI
-       step so far. The static bench's time comes with step 5.
+     - Partly built. CI time budget, section 2, records the measured time of
+       each CI step so far. The static bench's time comes with step 5.
 
 3. Second review
 ----------------
@@ -191,8 +191,8 @@ decks and report are in studies/ (report: "Plan review cases", run with
        (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C), at
        1.08 V.
      - Built. signoff/prims.toml, dac6.toml and tuneslice.toml list both
-       corners; the prims rows are met there (doc/prims.rst). The dac6 and
-       tuneslice rows gate at them once built. Pending: ``crossings:run``,
+       corners; the prims rows are met there (roadbed primitives, sections
+       13 and 14). The dac6 and tuneslice rows gate at them once built. Pending: ``crossings:run``,
        until the blocks exist.
 
 4. Layout review of the first primitives
@@ -200,7 +200,10 @@ decks and report are in studies/ (report: "Plan review cases", run with
 
 The five faults of "Layout review of the first primitives" are listed below,
 with the state of their cover. Roadbed architecture, section 2.5, holds the
-layout rules that follow from them.
+layout rules that follow from them, and roadbed primitives, section 9, states how
+the primitives keep them. The runs named are ``signoff run
+signoff/prims.toml`` and ``make stress NAME=prims`` on the commit that
+closes the primitive repairs (roadbed primitives, section 12).
 
 .. list-table::
    :header-rows: 1
@@ -216,40 +219,56 @@ layout rules that follow from them.
        netlist nor Magic's extraction sets sa and sb, so mirror_n's copy
        error of +1.49 % is invisible.
      - serious
-     - Identical sets of sa and sb for matched devices, sa and sb in the
-       netlist, an own stress check.
-     - Not built. The primitive repairs bring them. The one-row pair_n of
-       this release has the same fault (doc/prims.rst, section 15). The
-       two-row pair_nr gives A and B the same positions.
+     - Every unit stands on a diffusion island of its own with the same
+       dummies at both ends, every finger's sa and sb are written into the
+       netlist, and an own stress check holds every matched group to
+       0.1 % (mirrors) or 20 uV (pairs).
+     - Built. ``make stress NAME=prims`` passes on all ten matched groups
+       with a spread of 0 (tests/test_stress_layouts.py). The check fails
+       on mirror_n with one dummy removed, on the first mirror_n layout and
+       on the one-row shared-diffusion pair, and on its own cases just past
+       each limit (tests/test_stress.py). With layout sa and sb, the
+       schematic benches move the copy error by under 1e-9 % and the pair
+       offset by under 1 uV (tests/test_stress_bench.py). Planted fault
+       ``dummy_dropped``.
    * - L2
      - interleave() falls back to a plain spread for two or more odd unit
        counts, so (1, 3) gives B A B B.
      - serious
-     - Refuse orders whose centroids differ, with an error naming the ratio.
-     - Partly built. pair() refuses a pattern whose A and B centroids or
-       counts differ, naming the pattern (tests/test_pair.py). The mirror's
-       refusal comes with the primitive repairs.
+     - With two or more odd counts a centred order is searched for, and a
+       ratio without one is refused with an error that names the ratio and
+       says to double the fingers.
+     - Built. tests/test_mirror.py and tests/test_layout_rules.py refuse
+       (1, 3) and (1, 1, 1) at fingers=2, build (3, 3, 1) at fingers=2
+       with equal centroids, and check cell.centroids in every mirror test.
    * - L3
      - Tap rows are strapped in li only, about 1.8 kOhm end to end.
      - serious
-     - met1 strap along every tap row, end pads on one net.
-     - Partly built. The guard ring's tap band carries li and met1 over its
-       whole length, with mcon rows along every side. The tap rows of the
-       rows come with the primitive repairs.
+     - The tap row lies lowest in the cell with a met1 strap over its whole
+       length and mcon at a 0.36 um pitch, and the b port is the whole
+       strap.
+     - Built. tests/test_layout_rules.py measures the strap's cover of the
+       tap's li and the mcon pitch from the GDS, and reports a doubled
+       pitch on a copy with every second mcon removed.
    * - L4
      - No tiling contract: abutted cells break m1.2 and nwell.2a, and
        place(mirror=True) flips about x = 0.
      - serious
-     - prBoundary with half the governing spacing; place() anchors its
-       corner.
-     - Not built. The primitive repairs bring it with an abutment cell.
+     - prBoundary on every cell, each drawn layer half its governing
+       spacing inside it; place() puts the boundary's lower-left corner at
+       (x, y), mirrored or not.
+     - Built. The cell abut of prims abuts nine kinds of cell beside and
+       above every kind and beside its own mirror image, and is clean in
+       drc and lvs. Planted fault ``boundary_shrunk``.
+       tests/test_layout_rules.py checks the boundary and place().
    * - L5
      - The gate-tied reference rail runs beside out1 but not out2.
      - serious
-     - The source rail between the gate-tied rail and the outputs.
-     - Partly built. The pair keeps its gate rails above the row and the
-       source rail between its drain rails and the next row's gate rails.
-       The mirror's rail order comes with the primitive repairs.
+     - Mirror rails from the top are d_ref, s, and every output between two
+       s rails; pair rails are da, s, db.
+     - Built. tests/test_layout_rules.py checks each output rail's
+       neighbours from the GDS for one, two and three outputs and for the
+       pairs.
 
 5. Review of the changed plan
 -----------------------------
@@ -287,17 +306,20 @@ state of their cover.
      - serious
      - Single-unit segments are exempt.
      - Not built. The source_array test of the user's call (step 3).
-       Pending: ``roadbed:source_array``.
+       Pending: ``roadbed:source_array``. The mirror refuses every order
+       whose centroids differ, because a mirror has no spare site.
    * - R4
      - A one-row D A B B A D pair of nfet_01v8_lvt 4/1 gives -2.3 % of
        current from diffusion stress, and any shared diffusion gives
        unequal sets of sa and sb.
      - serious
-     - One island a finger or two rows; the stress check works per device
-       with limits of 0.1 % and 20 uV.
-     - Not built. pair_n of this release is that one-row pair, and its
-       extracted offset (5.9 uV at most) does not include stress. The
-       repair and the stress check come with the primitive repairs.
+     - One island a unit, with the same dummies at both ends; the stress
+       check works per device with limits of 0.1 % and 20 uV.
+     - Built. The check fails on that pair (2127 uV at gm/Id 5 /V) and
+       passes on pair_n and pair_nr with an offset of 0
+       (tests/test_stress_layouts.py). Drawn with sa and sb, the
+       shared-diffusion pair gives 1209 uV in the pair bench, against
+       1217 uV from the check's threshold term at the bench's gm/Id.
    * - R5
      - The switch used as the cascode fails settling.
      - minor
@@ -329,3 +351,14 @@ architecture, section 4.1, labels its second row as the gate voltage from
 vdd, while the probe prints the gate voltage to ground. The source-to-gate
 voltage is 1.08 V minus the listed value. The plan is not part of this
 repository and is left as it is.
+
+The stress check's simulation comparison found that ngspice 45 carries only
+the threshold part of the kit's length-of-diffusion effect. The kit's cards
+are BSIM4 version 4.5, and ngspice's model code for that version sets the
+mobility again from mulu0 after its stress block, so the mobility factor
+that ku0 defines is lost. A finger on a card copy with kvth0 and kvsat set
+to 0 draws the same current at sa = 0.29 um as with no stress. Every bench
+with sa and sb therefore understates an unequal layout, the review's own
+figures of L1 and R4 included. The stress check keeps the mobility factor,
+which has the same sign as the threshold term in all three devices, so its
+figure is the larger one (roadbed primitives, section 10).

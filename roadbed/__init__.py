@@ -8,6 +8,6 @@ from .mirror import mirror
 from .mos import mos
 from .pair import pair
 from .ring import guard_ring
-from .via import via_stack
+from .via import place_stack, via_stack
 
-__all__ = ["Cell", "RoadbedError", "guard_ring", "mirror", "mos", "pair", "via_stack"]
+__all__ = ["Cell", "RoadbedError", "guard_ring", "mirror", "mos", "pair", "place_stack", "via_stack"]

@@ -14,6 +14,7 @@ from .errors import RoadbedError
 
 
 RING_FORMAT = "roadbed ring rules 1"
+STRESS_FORMAT = "roadbed stress rules 1"
 
 
 # ----------------------------------------------------------------------------
@@ -28,9 +29,12 @@ class Device:
     nets: tuple     # d g s b
     w: float
     l: float
+    sa: float = 0.0     # gate edge to diffusion end, each side
+    sb: float = 0.0
 
     def line(self):
-        return f"{self.name} {' '.join(self.nets)} {tech.PREFIX}{self.model} w={self.w:g} l={self.l:g}"
+        sizes = " ".join(f"{key}={tech.length(getattr(self, key))}" for key in ("w", "l", "sa", "sb"))
+        return f"{self.name} {' '.join(self.nets)} {tech.PREFIX}{self.model} {sizes}"
 
 
 @dataclass
@@ -109,6 +113,7 @@ class Cell:
         self.subckt = Subckt(name)
         self.children = {}
         self.rings = []
+        self.stress = []
         self._copied = {}
         self._count = {"M": 0, "I": 0}
 
@@ -119,6 +124,9 @@ class Cell:
         if name not in table:
             raise RoadbedError(f"unknown layer {name!r}")
         return self.layout.layer(*table[name])
+
+    def _region(self, name):
+        return db.Region(self.top.begin_shapes_rec(self.layer(name)))
 
     def rect(self, layer, x0, y0, x1, y1):
         """Draws a rectangle in um; every edge must lie on the 5 nm grid."""
@@ -138,7 +146,45 @@ class Cell:
 
     @property
     def bbox(self):
-        return self.top.dbbox()
+        """Box of the drawn shapes, the boundary left out."""
+        box = db.DBox()
+        for name in tech.LAYERS:
+            box += self._region(name).bbox().to_dtype(tech.DBU)
+        return box
+
+    @property
+    def boundary(self):
+        """The cell's boundary: every drawn shape grown by half its layer's governing spacing."""
+        box = db.DBox()
+        for name, half in tech.HALF_SPACE.items():
+            drawn = self._region(name).bbox()
+            if not drawn.empty():
+                box += drawn.to_dtype(tech.DBU).enlarged(half, half)
+        if box.empty():
+            raise RoadbedError(f"cell {self.name} is empty, so it has no boundary")
+        return db.DBox(tech.snap(box.left), tech.snap(box.bottom), tech.snap(box.right), tech.snap(box.top))
+
+    def match(self, kind, model, w, l, devices):
+        """Records a matched group for the stress check: device name to its fingers' gate boxes."""
+        if kind not in ("mirror", "pair", "array"):
+            raise RoadbedError(f"matched group kind {kind!r} is not mirror, pair or array")
+        self.stress.append({
+            "name":    f"{self.name}.match{sum(rule['cell'] == self.name for rule in self.stress) + 1}",
+            "cell":    self.name,
+            "kind":    kind,
+            "model":   model,
+            "w":       w,
+            "l":       l,
+            "layers":  {layer: list(tech.LAYERS[layer]) for layer in ("diff", "poly")},
+            "devices": {device: [[box.left, box.bottom, box.right, box.top] for box in boxes]
+                        for device, boxes in devices.items()},
+        })
+
+    def _mark_boundary(self):
+        """Redraws the prBoundary shape of the top cell from the current shapes."""
+        index = self.layout.layer(*tech.BOUNDARY)
+        self.top.shapes(index).clear()
+        self.top.shapes(index).insert(self.boundary)
 
     # Ports ------------------------------------------------------------------
 
@@ -156,17 +202,19 @@ class Cell:
 
     # Netlist ----------------------------------------------------------------
 
-    def device(self, model, d, g, s, b, w, l):
-        """Adds one kit transistor finger to the subcircuit."""
+    def device(self, model, d, g, s, b, w, l, sa=0.0, sb=0.0):
+        """Adds one kit transistor finger, with its diffusion lengths sa and sb, to the subcircuit."""
         from .devices import check_device
         check_device(model, w, l)
         self._count["M"] += 1
-        self.subckt.devices.append(Device(f"XM{self._count['M']}", model, (d, g, s, b), tech.snap(w), tech.snap(l)))
+        self.subckt.devices.append(Device(f"XM{self._count['M']}", model, (d, g, s, b),
+                                          tech.snap(w), tech.snap(l), tech.snap(sa), tech.snap(sb)))
 
     def place(self, child, x, y, mirror=False, nets=None):
         """Places a child in both views: a GDS instance and a subcircuit instance.
 
-        mirror flips the child left to right about its own origin. nets maps
+        The child's boundary has its lower-left corner at (x, y); mirror
+        flips the child left to right within that box. nets maps
         the child's ports to nets of this cell; an unmapped port keeps its name.
         A child with an empty subcircuit (a via stack) adds geometry only.
         """
@@ -177,13 +225,19 @@ class Cell:
         if not (tech.on_grid(x) and tech.on_grid(y)):
             raise RoadbedError(f"placement ({x}, {y}) of {child.name} is off the 5 nm grid")
 
+        child._mark_boundary()
         index = self._copy(child)
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+        box = child.boundary
+        if mirror:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(tech.snap(x + box.right), tech.snap(y - box.bottom)))
+        else:
+            trans = db.DTrans(db.DTrans.R0, db.DVector(tech.snap(x - box.left), tech.snap(y - box.bottom)))
         self.top.insert(db.DCellInstArray(index, trans))
 
-        # Ring rules stay in the child's own coordinates, named by its cell
-        known = {rule["name"] for rule in self.rings}
-        self.rings += [rule for rule in child.rings if rule["name"] not in known]
+        # Ring and stress rules stay in the child's own coordinates, named by its cell
+        for mine, theirs in ((self.rings, child.rings), (self.stress, child.stress)):
+            known = {rule["name"] for rule in mine}
+            mine += [rule for rule in theirs if rule["name"] not in known]
 
         if not child.subckt.empty():
             known = self.children.get(child.name)
@@ -240,16 +294,21 @@ class Cell:
     # Output -----------------------------------------------------------------
 
     def write(self, path):
-        """Writes the GDS, making the folder, and the ring rules beside it (NAME.ring.json)."""
+        """Writes the GDS with its boundary and no timestamps, and the ring and stress rules beside it."""
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-        rules = path.with_suffix(".ring.json")
-        if self.rings:
-            text = json.dumps({"format": RING_FORMAT, "top": self.name, "rings": self.rings}, indent=2)
-            rules.write_text(text + "\n")
-        elif rules.exists():
-            rules.unlink()
+        self._mark_boundary()
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
+        for suffix, form, key, rules in ((".ring.json", RING_FORMAT, "rings", self.rings),
+                                         (".stress.json", STRESS_FORMAT, "groups", self.stress)):
+            target = path.with_suffix(suffix)
+            if rules:
+                text = json.dumps({"format": form, "top": self.name, key: rules}, indent=2)
+                target.write_text(text + "\n")
+            elif target.exists():
+                target.unlink()
         return path
 
     def netlist(self, path):

@@ -11,7 +11,7 @@ from . import tech
 from .errors import RoadbedError
 
 IDEAL = set("RCLVIEFGHB")
-KIT_PARAMS = {"w", "l", "ad", "as", "pd", "ps", "nrd", "nrs"}
+KIT_PARAMS = {"w", "l", "sa", "sb", "ad", "as", "pd", "ps", "nrd", "nrs"}
 NUMBER = re.compile(r"^[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$")
 
 
@@ -151,8 +151,10 @@ def _check_instance(number, words, defined):
         for key in ("w", "l"):
             if key not in params:
                 raise RoadbedError(f"line {number}: {words[0]} has no {key}=")
-            if not NUMBER.match(params[key]) or not math.isfinite(float(params[key])):
-                raise RoadbedError(f"line {number}: {key}={params[key]} is not a plain finite number in um")
+        for key in ("w", "l", "sa", "sb"):
+            if key in params and (not NUMBER.match(params[key]) or not math.isfinite(float(params[key]))
+                                  or float(params[key]) < 0):
+                raise RoadbedError(f"line {number}: {key}={params[key]} is not a plain finite length in um")
         try:
             check_device(model, float(params["w"]), float(params["l"]))
         except RoadbedError as fault:

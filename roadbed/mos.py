@@ -1,12 +1,13 @@
 # ============================================================================
 # mos.py    Finger rows, gate lines, taps and source/drain rails
 # ============================================================================
-"""Drawing of one row of MOS fingers on a shared diffusion.
+"""Drawing of one row of MOS fingers.
 
-The row lies with its diffusion from (0, 0) to (length, w). Gates run
-vertically, and each source/drain region carries a contact column from
-licon up to a met1 strip. The shared gate line sits above the diffusion, the
-dummy gate pads, the tap row and the met2 rails below it.
+The row lies with its diffusion from y = 0 to w, starting at x = 0. Gates
+run vertically, and each source/drain region carries a contact column from
+licon up to a met1 strip. The gate lines sit above the diffusion; the dummy
+gate pads, the met2 rails and, lowest, the tap row with its met1 strap lie
+below it.
 
 A region given as a pair of nets (left, right) is a break in the diffusion:
 the left island ends with a column on the first net, and the next island
@@ -26,17 +27,57 @@ from .errors import RoadbedError
 SD = 0.29              # source/drain region: licon.11 + licon.1 + licon.11, and poly.7
 STRIP = 0.26           # met1 strip on a region, wide enough for a via (via.4a)
 LICON_EDGE = 0.06      # licon to diffusion edge along the finger (licon.5c)
-BAR_GAP = 0.25         # diffusion to gate line: licon.9 and m1.2 to the strips
+BAR_GAP = 0.34         # diffusion to gate line: poly.8 + poly.2 past the dummy gates below it
 BAR = 0.27             # poly of the gate line: licon.1 + 2 licon.8
 PAD_GAP = 0.25         # diffusion to a dummy gate pad
 PAD_H = 0.33           # licon.1 + 2 licon.8a
-TAP_GAP = 0.75         # diffusion to the tap row, licon.9 from a dummy pad
-TAP_H = 0.33           # licon.1 + 2 li.5 in the row
-TAP_MARGIN = 0.60      # tap row past the diffusion ends, room for the tap pads
-RAIL_GAP = 0.10        # tap row to the first rail
+RAIL_TOP = -0.70       # first rail, below the dummy gate pads
 RAIL_H = 0.30          # met2 rail: via.1a + 2 m2.4 with room
 VIA_END = 0.085        # via.5a and m2.5
+TAP_H = 0.33           # licon.1 + 2 li.5 in the row
+TAP_MARGIN = 0.60      # tap row past the diffusion ends
+STRAP_ENC = 0.03       # met1 strap over its mcons (m1.4)
+MCON_PITCH = 0.36      # mcon along every tap strap: ct.1 + ct.2
 
+
+# ----------------------------------------------------------------------------
+# Unit islands
+# ----------------------------------------------------------------------------
+
+def islands(units, ends, source="s", dummy_gate="b"):
+    """Diffusion and gate nets of units that each stand on a diffusion island of their own.
+
+    units lists (gate, drain, fingers), fingers even, so a unit is sources
+    outside and shared drains inside. Every island carries `ends` dummy
+    gates at each end on the source, so every finger of every unit sees
+    the same diffusion lengths whatever its place in the row. Returns the
+    diffusion nets, gate nets, dummy finger indices and each unit's fingers.
+    """
+    diff, gates, members = [], [], []
+    for index, (gate, drain, fingers) in enumerate(units):
+        if fingers < 2 or fingers % 2:
+            raise RoadbedError(f"unit {index} has {fingers} fingers; a unit needs an even count to share its drains")
+        island = [source] * (ends + 1)
+        gate_nets = [dummy_gate] * ends
+        first = len(gates) + ends
+        for finger in range(fingers):
+            island.append(drain if finger % 2 == 0 else source)
+            gate_nets.append(gate)
+        island += [source] * ends
+        gate_nets += [dummy_gate] * ends
+        if diff:
+            diff[-1] = (diff[-1], island[0])
+            island = island[1:]
+        diff += island
+        gates += gate_nets
+        members.append(list(range(first, first + fingers)))
+    dummies = [i for i, net in enumerate(gates) if net == dummy_gate]
+    return diff, gates, dummies, members
+
+
+# ----------------------------------------------------------------------------
+# Row
+# ----------------------------------------------------------------------------
 
 class Row:
     """A row of fingers and everything drawn around it.
@@ -56,8 +97,9 @@ class Row:
         self.sources = set(sources)
         self.kind = tech.DEVICES[device]["type"]
         self.strip_y = [0.0, self.w]
-        self.rails = {}
+        self.rails = []
         self.heads = []
+        self.pads = []
         self._place()
 
     def _place(self):
@@ -94,6 +136,19 @@ class Row:
         """Contact columns on a net."""
         return [i for i, (_, name) in enumerate(self.columns) if name == net]
 
+    def gate_box(self, finger):
+        x = self.gate_x(finger)
+        return db.DBox(x, 0, tech.snap(x + self.l), self.w)
+
+    def diffusion_lengths(self, finger):
+        """sa and sb of a finger: its gate edges to the ends of its island."""
+        x0 = self.gate_x(finger)
+        x1 = tech.snap(x0 + self.l)
+        for left, right in self.islands:
+            if left <= x0 and x1 <= right:
+                return tech.snap(x0 - left), tech.snap(right - x1)
+        raise RoadbedError(f"finger {finger} lies on no diffusion island")
+
     # Fingers ----------------------------------------------------------------
 
     def draw(self):
@@ -113,7 +168,8 @@ class Row:
             left, right = (self.columns[side][1] for side in self.sides[finger])
             if right in self.sources and left not in self.sources:
                 left, right = right, left
-            cell.device(self.device, right, gate, left, self.bulk, self.w, self.l)
+            sa, sb = self.diffusion_lengths(finger)
+            cell.device(self.device, right, gate, left, self.bulk, self.w, self.l, sa=sa, sb=sb)
 
         contacts = column(0, w, tech.LICON, tech.LICON_SPACE, LICON_EDGE)
         if not contacts:
@@ -189,12 +245,13 @@ class Row:
         self.heads.append((net, m1, npc))
         return m1
 
-    # Dummy gates and tap ----------------------------------------------------
+    # Dummy gates ------------------------------------------------------------
 
-    def dummy_pads(self, tap_li):
-        """Carries each dummy gate down to a poly pad and ties it on li to the tap row."""
+    def dummy_pads(self):
+        """Carries each dummy gate down to a poly pad with a licon; the tap row ties the pads to the bulk."""
         cell = self.cell
         top = tech.snap(-PAD_GAP)
+        licons = []
         for finger in sorted(self.dummies):
             x = self.gate_x(finger) + self.l / 2
             half = tech.snap(max(self.l, tech.LICON + 2 * tech.LICON_POLY_ENC) / 2)
@@ -203,15 +260,30 @@ class Row:
             cy = tech.snap(top - PAD_H + tech.LICON_POLY_ENC_END)
             cx = tech.snap(x - tech.LICON / 2)
             cell.rect("licon", cx, cy, cx + tech.LICON, cy + tech.LICON)
-            cell.rect("npc", cx - tech.NPC_LICON_ENC, cy - tech.NPC_LICON_ENC,
-                      cx + tech.LICON + tech.NPC_LICON_ENC, cy + tech.LICON + tech.NPC_LICON_ENC)
-            cell.rect("li", cx, tap_li.bottom, cx + tech.LICON, top)
+            licons.append(db.DBox(cx, cy, cx + tech.LICON, cy + tech.LICON))
+            self.pads.append(db.DBox(cx, cy, cx + tech.LICON, top))
+        if licons:
+            # One npc over every pad of the row, so no two npc shapes come closer than npc.2
+            enc = tech.NPC_LICON_ENC
+            cell.rect("npc", licons[0].left - enc, licons[0].bottom - enc, licons[-1].right + enc, licons[0].top + enc)
+        return self.pads
+
+    # Tap --------------------------------------------------------------------
 
     def tap(self):
-        """The tap row under the fingers, with a met1 pad at each end: (tap, li, pads)."""
+        """The tap row below the rails, strapped in met1 along its length: (tap, strap).
+
+        Every dummy gate pad is tied to the tap on li. The strap's top keeps
+        m1.2 from the lowest end of the column strips.
+        """
         kind = "p" if self.kind == "n" else "n"
-        y1 = tech.snap(-TAP_GAP)
-        return draw_tap(self.cell, kind, -TAP_MARGIN, y1 - TAP_H, self.length + TAP_MARGIN, y1)
+        strips = self.strip_bottom if self.rails else self.strip_y[0]
+        centre = tech.snap(strips - tech.MET_SPACE["met1"] - STRAP_ENC - tech.CUT_SIZE["mcon"] / 2)
+        y0 = tech.snap(centre - TAP_H / 2)
+        tap, li, strap = draw_tap(self.cell, kind, -TAP_MARGIN, y0, tech.snap(self.length + TAP_MARGIN), y0 + TAP_H)
+        for pad in self.pads:
+            self.cell.rect("li", pad.left, li.top, pad.right, pad.top)
+        return tap, strap
 
     def well(self, boxes):
         """One n-well over the p-type row and its n-tap row."""
@@ -225,13 +297,12 @@ class Row:
 
     # Rails ------------------------------------------------------------------
 
-    def draw_rails(self, nets, top, height=RAIL_H, reach=0.0, tied=()):
-        """met2 rails below the row, one per net in order from the top.
+    def draw_rails(self, nets, top=RAIL_TOP, height=RAIL_H, reach=0.0):
+        """met2 rails below the row, one per entry of nets from the top; a net may have several.
 
         Every column's met1 strip runs down to the lowest rail, so the wiring
-        of each net is alike, and a via joins it to its own rail. reach
-        extends every rail to the right, for via stacks at its end. Columns
-        on a net in tied get no strip here; the caller ties them.
+        of each net is alike, and a via joins it to each rail of its net.
+        reach extends every rail to the right, for via stacks at its end.
         """
         cell = self.cell
         size = tech.CUT_SIZE["via"]
@@ -239,26 +310,33 @@ class Row:
         x1 = tech.snap(self.centre(len(self.columns) - 1) + STRIP / 2 + 0.1)
         for index, net in enumerate(nets):
             y1 = tech.snap(top - index * (height + tech.MET_SPACE["met2"]))
-            self.rails[net] = cell.rect("met2", x0, y1 - height, tech.snap(x1 + reach), y1)
-        lowest = min(box.bottom for box in self.rails.values())
-        via_y = {net: tech.snap(box.center().y - size / 2) for net, box in self.rails.items()}
-        bottom = tech.snap(min(lowest, min(via_y.values()) - VIA_END))
+            self.rails.append((net, cell.rect("met2", x0, y1 - height, tech.snap(x1 + reach), y1)))
+        lowest = min(box.bottom for _, box in self.rails)
+        vias = [(net, tech.snap(box.center().y - size / 2)) for net, box in self.rails]
+        self.strip_bottom = tech.snap(min(lowest, min(y for _, y in vias) - VIA_END))
         for index, (x, net) in enumerate(self.columns):
-            if net in tied:
-                continue
-            if net not in self.rails:
+            if net not in {name for name, _ in self.rails}:
                 raise RoadbedError(f"net {net} of column {index} has no rail")
-            self.strip(index, y0=bottom)
+            self.strip(index, y0=self.strip_bottom)
             x = tech.snap(x - size / 2)
-            cell.rect("via", x, via_y[net], x + size, via_y[net] + size)
+            for name, y in vias:
+                if name == net:
+                    cell.rect("via", x, y, x + size, y + size)
         return self.rails
+
+    def rail(self, net):
+        """The first rail of a net."""
+        for name, box in self.rails:
+            if name == net:
+                return box
+        raise RoadbedError(f"net {net} has no rail")
 
 
 def draw_tap(cell, kind, x0, y0, x1, y1):
-    """A horizontal tap row: tap, implant, licons and li, and a met1 pad at each end.
+    """A horizontal tap row: tap, implant, licons and li, and a met1 strap with mcon at MCON_PITCH.
 
     kind "p" is a p-tap to the substrate, "n" an n-tap (the caller draws the
-    n-well). Returns the tap box, the li box and the two met1 pads.
+    n-well). Returns the tap, li and strap boxes.
     """
     tap = cell.rect("tap", x0, y0, x1, y1)
     enc = tech.IMPLANT_DIFF_ENC
@@ -268,12 +346,16 @@ def draw_tap(cell, kind, x0, y0, x1, y1):
     for x in xs:
         cell.rect("licon", x, cy, x + tech.LICON, cy + tech.LICON)
     li = cell.rect("li", xs[0] - tech.LI_LICON_ENC_END, cy, xs[-1] + tech.LICON + tech.LI_LICON_ENC_END, cy + tech.LICON)
-    pads = []
-    size = tech.CUT_SIZE["mcon"]
-    for mx in (xs[0], xs[-1]):
-        cell.rect("mcon", mx, cy, mx + size, cy + size)
-        pads.append(cell.rect("met1", mx - 0.06, cy - 0.1, mx + size + 0.06, cy + size + 0.1))
-    return tap, li, pads
+
+    size, end = tech.CUT_SIZE["mcon"], tech.CUT_ABOVE["mcon"][1]
+    room = li.width() - 2 * end
+    count = int((room - size) / MCON_PITCH + 1e-6) + 1
+    first = tech.snap(li.left + end + math.floor((room - size - (count - 1) * MCON_PITCH) / 2 / tech.GRID) * tech.GRID)
+    for index in range(count):
+        x = tech.snap(first + index * MCON_PITCH)
+        cell.rect("mcon", x, cy, x + size, cy + size)
+    strap = cell.rect("met1", li.left, tech.snap(cy - STRAP_ENC), li.right, tech.snap(cy + size + STRAP_ENC))
+    return tap, li, strap
 
 
 # ----------------------------------------------------------------------------
@@ -283,7 +365,7 @@ def draw_tap(cell, kind, x0, y0, x1, y1):
 def mos(device, w, l, fingers=1, name=None):
     """One transistor of `fingers` fingers with its own tap row.
 
-    Ports d, g, s on met1 and met2, b on the tap pad.
+    Ports d, g, s on met1 and met2, b on the tap strap.
     """
     check_device(device, w, l)
     check_count("fingers", fingers)
@@ -292,11 +374,11 @@ def mos(device, w, l, fingers=1, name=None):
     diff = ["s" if i % 2 == 0 else "d" for i in range(fingers + 1)]
     row = Row(cell, device, w, l, diff, ["g"] * fingers, "b").draw()
     gate = row.gate_line(list(range(fingers)), "g")
-    tap, _, pads = row.tap()
+    row.draw_rails(["d", "s"])
+    tap, strap = row.tap()
     row.well([db.DBox(0, 0, row.length, row.w), tap])
-    rails = row.draw_rails(["d", "s"], top=tech.snap(tap.bottom - RAIL_GAP))
-    cell.port("d", "met2", rails["d"])
+    cell.port("d", "met2", row.rail("d"))
     cell.port("g", "met1", gate)
-    cell.port("s", "met2", rails["s"])
-    cell.port("b", "met1", pads[0])
+    cell.port("s", "met2", row.rail("s"))
+    cell.port("b", "met1", strap)
     return cell

@@ -8,15 +8,14 @@ from . import tech
 from .cell import Cell
 from .devices import check_count, check_device
 from .errors import RoadbedError
-from .mos import RAIL_GAP, RAIL_H, STRIP, VIA_END, Row
-from .via import via_stack
+from .mos import RAIL_H, STRIP, VIA_END, Row, islands
+from .via import place_stack, via_stack
 
 UNITS     = {"A": ("da", "ga"), "B": ("db", "gb")}
 PORTS     = ["da", "db", "ga", "gb", "s", "b"]
-RAILS     = ["da", "db", "s"]       # drain rails from the top; s lies between the drains and the next row's gates
+RAILS     = ["da", "s", "db"]       # rails from the top; each drain has s on one side and open met2 on the other
 GATES     = ["ga", "gb"]            # gate rails from the bottom
 HEAD_GAP  = 0.14                    # head met1 to the first gate rail
-ROW_GAP   = 0.30                    # between stacked rows, above m2.2
 BUS       = 0.60                    # met3 bus and its via2 pad, wide enough for m3.6 on a 0.4 um rail
 BUS_GAP   = 0.30                    # m3.2
 ROW_RAIL  = 0.40                    # rails of stacked rows carry a via2 pad
@@ -85,53 +84,37 @@ def _gate_rails(cell, row, height, reach):
 
 
 def _row(cell, device, w, l, letters, per, ends, height=RAIL_H, reach=0.0):
-    """Draws one row of units with dummy islands at both ends, and makes the six ports."""
-    diff, gates, units = [], [], []
-    if ends:
-        diff += ["b"] * ends + [("b", "s")]
-        gates += ["b"] * ends
-    else:
-        diff.append("s")
-    for letter in letters:
-        drain, gate = UNITS[letter]
-        units.append((gate, list(range(len(gates), len(gates) + per))))
-        for finger in range(per):
-            gates.append(gate)
-            diff.append(drain if finger % 2 == 0 else "s")
-    if ends:
-        diff[-1] = ("s", "b")
-        gates += ["b"] * ends
-        diff += ["b"] * ends
+    """Draws one row of units, each on an island of its own, and makes the six ports.
 
-    row = Row(cell, device, w, l, diff, gates, "b", dummies=[i for i, g in enumerate(gates) if g == "b"]).draw()
+    Returns the gate boxes of the A and B fingers.
+    """
+    units = [(UNITS[letter][1], UNITS[letter][0], per) for letter in letters]
+    diff, gates, dummies, members = islands(units, ends)
+    row = Row(cell, device, w, l, diff, gates, "b", dummies=dummies).draw()
 
     # Gate heads, one per unit, under one npc
-    for gate, fingers in units:
+    for (gate, _, _), fingers in zip(units, members):
         row.gate_line(fingers, gate)
     npcs = [npc for _, _, npc in row.heads]
     cell.rect("npc", min(box.left for box in npcs), npcs[0].bottom, max(box.right for box in npcs), npcs[0].top)
     gate_rails = _gate_rails(cell, row, height, reach)
 
-    # Tap row, dummy gates and dummy diffusions on the bulk
-    tap, tap_li, pads = row.tap()
+    # Dummy gates, rails and the tap row
     if ends:
-        row.dummy_pads(tap_li)
-        tied = row.regions("b")
-        middle = row.length / 2
-        for pad, group in ((pads[0], [i for i in tied if row.centre(i) < middle]),
-                           (pads[1], [i for i in tied if row.centre(i) > middle])):
-            for index in group:
-                row.strip(index, y0=pad.bottom)
-            xs = [row.centre(i) for i in group]
-            cell.rect("met1", tech.snap(min(pad.left, min(xs) - STRIP / 2)), pad.bottom,
-                      tech.snap(max(pad.right, max(xs) + STRIP / 2)), pad.top)
+        row.dummy_pads()
+    row.draw_rails(RAILS, height=height, reach=reach)
+    tap, strap = row.tap()
     row.well([db.DBox(0, 0, row.length, row.w), tap])
-    rails = row.draw_rails(RAILS, top=tech.snap(tap.bottom - RAIL_GAP), height=height, reach=reach, tied={"b"})
 
-    boxes = dict(rails, **gate_rails)
+    boxes = dict(gate_rails, **{net: row.rail(net) for net in RAILS})
     for net in PORTS[:-1]:
         cell.port(net, "met2", boxes[net])
-    cell.port("b", "met1", pads[0])
+    cell.port("b", "met1", strap)
+
+    boxes = {"A": [], "B": []}
+    for letter, fingers in zip(letters, members):
+        boxes[letter] += [row.gate_box(finger) for finger in fingers]
+    return boxes
 
 
 # ----------------------------------------------------------------------------
@@ -143,10 +126,11 @@ def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
 
     Each letter is one unit of fingers / (A count) fingers, which must be
     even, so that a unit's drains lie between its gates and its sources are
-    outermost. Rows are separated by '/', the first on top. dummies is True
-    for one dummy finger at each row end, or a count per end; dummies stand
-    on their own diffusion with gate, source and drain on the bulk. Ports
-    da, db, ga, gb, s on met2 and b on met1.
+    outermost. Every unit stands on a diffusion island of its own, so A and
+    B see the same diffusion lengths. Rows are separated by '/', the first
+    on top. dummies is True for one dummy gate at each end of every island,
+    or a count per end; dummy gates are tied to the bulk and sit on the
+    source. Ports da, db, ga, gb, s on met2 and b on met1.
     """
     check_device(device, w, l)
     check_count("fingers", fingers)
@@ -164,18 +148,25 @@ def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
     cell = Cell(name)
     cell.centroids = centroids(rows)
     if len(rows) == 1:
-        _row(cell, device, w, l, rows[0], per, ends)
+        boxes = _row(cell, device, w, l, rows[0], per, ends)
+        cell.match("pair", device, tech.snap(w), tech.snap(l), boxes)
         return cell
 
-    # Stacked rows, joined by met3 buses at the right end of their rails
+    # Stacked rows abutted at their boundaries, joined by met3 buses at the right end of their rails
     reach = tech.snap(len(PORTS[:-1]) * (BUS + BUS_GAP) + BUS_GAP)
-    children = []
+    children, gates = [], {"A": [], "B": []}
     for index, letters in enumerate(rows):
         child = Cell(f"{name}_row{index + 1}")
-        _row(child, device, w, l, letters, per, ends, height=ROW_RAIL, reach=reach)
-        children.append(child)
-    pitch = tech.snap(children[0].bbox.height() + ROW_GAP)
-    placed = [cell.place(child, 0, tech.snap(-index * pitch)) for index, child in enumerate(children)]
+        boxes = _row(child, device, w, l, letters, per, ends, height=ROW_RAIL, reach=reach)
+        children.append((child, boxes))
+    pitch = children[0][0].boundary.height()
+    placed = []
+    for index, (child, boxes) in enumerate(children):
+        spot = cell.place(child, 0, tech.snap(-index * pitch))
+        for letter in gates:
+            gates[letter] += [spot.box(box) for box in boxes[letter]]
+        placed.append(spot)
+    cell.match("pair", device, tech.snap(w), tech.snap(l), gates)
 
     right = tech.snap(max(box.right for box in (placed[0].port(net)[1] for net in PORTS[:-1])) - reach)
     stack = via_stack("met2", "met3", BUS, ROW_RAIL)
@@ -183,14 +174,15 @@ def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
         x = tech.snap(right + BUS_GAP + index * (BUS + BUS_GAP))
         boxes = [spot.port(net)[1] for spot in placed]
         for box in boxes:
-            cell.place(stack, x, box.bottom)
+            place_stack(cell, stack, x, box.bottom)
         cell.rect("met3", x, boxes[-1].bottom, tech.snap(x + BUS), boxes[0].top)
 
-    pads = [spot.port("b")[1] for spot in placed]
-    cell.rect("met1", pads[0].left, pads[-1].bottom, pads[0].right, pads[0].top)
+    # Bulk: the tap straps joined at their left ends
+    straps = [spot.port("b")[1] for spot in placed]
+    cell.rect("met1", straps[0].left, straps[-1].bottom, tech.snap(straps[0].left + STRIP), straps[0].top)
     if tech.DEVICES[device]["type"] == "p":
         wells = [spot.box(db.Region(child.top.begin_shapes_rec(child.layer("nwell"))).bbox().to_dtype(tech.DBU))
-                 for spot, child in zip(placed, children)]
+                 for spot, (child, _) in zip(placed, children)]
         cell.rect("nwell", min(box.left for box in wells), min(box.bottom for box in wells),
                   max(box.right for box in wells), max(box.top for box in wells))
 

@@ -70,15 +70,15 @@ def _outward(box):
 # ----------------------------------------------------------------------------
 
 def _bridge(cell, port, inner):
-    """A straight met1 bridge from a port box to the ring's nearest clear side, found before the ring is drawn."""
+    """A straight met1 bridge from a port box's edge to the ring's nearest clear side, found before the ring is drawn."""
     met1 = db.Region(cell.top.begin_shapes_rec(cell.layer("met1"))).merged()
     dbu = tech.DBU
     others = met1.not_interacting(db.Region(port.to_itype(dbu)))
     sides = [
-        (port.left - inner.left,    db.DBox(inner.left, port.bottom, port.right, port.top)),
-        (inner.right - port.right,  db.DBox(port.left, port.bottom, inner.right, port.top)),
-        (port.bottom - inner.bottom, db.DBox(port.left, inner.bottom, port.right, port.top)),
-        (inner.top - port.top,      db.DBox(port.left, port.bottom, port.right, inner.top)),
+        (port.left - inner.left,     db.DBox(inner.left, port.bottom, port.left, port.top)),
+        (inner.right - port.right,   db.DBox(port.right, port.bottom, inner.right, port.top)),
+        (port.bottom - inner.bottom, db.DBox(port.left, inner.bottom, port.right, port.bottom)),
+        (inner.top - port.top,       db.DBox(port.left, port.top, port.right, inner.top)),
     ]
     for _, box in sorted(sides, key=lambda side: side[0]):
         keep_out = db.Region(box.to_itype(dbu)).sized(tech.nm(tech.MET_SPACE["met1"]))

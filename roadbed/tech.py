@@ -36,6 +36,9 @@ LAYERS = {
     "lvtn":   (125, 44),
 }
 
+# Cell boundary (prBoundary), read by Magic as the cell's fixed box
+BOUNDARY = (235, 4)
+
 # Text labels and pin shapes of the routing layers
 LABELS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
@@ -112,6 +115,31 @@ CUT_ABOVE = {"mcon": (0.03, 0.06),      # m1.4, m1.5
              "via2": (0.065, 0.065),    # m3.4
              "via3": (0.065, 0.065)}    # m4.3
 
+# Half the spacing that governs each layer at a cell boundary, so two cells
+# abutted at their boundaries keep the full spacing. nwell.2a also covers the
+# n-well to diffusion rules (difftap.9, difftap.11), because the implants lie
+# inside their own half spacing.
+HALF_SPACE = {
+    "nwell": 0.635,   # nwell.2a
+    "diff":  0.135,   # difftap.3
+    "tap":   0.135,   # difftap.3
+    "poly":  0.105,   # poly.2
+    "licon": 0.085,   # licon.2
+    "li":    0.085,   # li.3
+    "mcon":  0.095,   # ct.2
+    "met1":  0.07,    # m1.2
+    "via":   0.085,   # via.2
+    "met2":  0.07,    # m2.2
+    "via2":  0.10,    # via2.2
+    "met3":  0.15,    # m3.2
+    "via3":  0.10,    # via3.2
+    "met4":  0.15,    # m4.2
+    "nsdm":  0.19,    # nsd.2
+    "psdm":  0.19,    # psd.2
+    "npc":   0.135,   # npc.2
+    "lvtn":  0.19,    # lvtn.2
+}
+
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
@@ -134,6 +162,11 @@ def snap(value):
 
 def on_grid(value):
     return abs(value / GRID - round(value / GRID)) < 1e-6
+
+
+def length(value):
+    """A length in um as text, to the nm and without trailing zeros."""
+    return f"{value:.3f}".rstrip("0").rstrip(".")
 
 
 def nm(value):

@@ -28,8 +28,9 @@ def cut_array(cut, w, h):
 def via_stack(bottom, top, w, h, name=None):
     """A w by h pad on every layer from bottom to top, joined by cut arrays.
 
-    The stack has no port and no device; place it in a cell with Cell.place,
-    which adds it to the layout only. Its origin is the lower-left corner.
+    The stack has no port and no device; place it in a cell with
+    place_stack, which puts the pads' lower-left corner at a point. Its
+    boundary lies half the widest governing spacing outside the pads.
     """
     if bottom not in tech.METALS or top not in tech.METALS:
         raise RoadbedError(f"via stack layers must be among {', '.join(tech.METALS)}, not {bottom!r} to {top!r}")
@@ -54,3 +55,9 @@ def via_stack(bottom, top, w, h, name=None):
         for x, y in cut_array(cut, w, h):
             cell.rect(cut, x, y, x + size, y + size)
     return cell
+
+
+def place_stack(cell, stack, x, y, nets=None):
+    """Places a via stack so that its pads' lower-left corner is at (x, y)."""
+    pads, edge = stack.bbox, stack.boundary
+    return cell.place(stack, tech.snap(x - (pads.left - edge.left)), tech.snap(y - (pads.bottom - edge.bottom)), nets=nets)

@@ -22,15 +22,47 @@ class Drawn:
         self.layout.read(str(path))
         self.top = self.layout.top_cell()
 
-    def region(self, name):
+    def cell(self, name=None):
+        if name is None:
+            return self.top
+        found = self.layout.cell(name)
+        if found is None:
+            raise KeyError(f"no cell {name} in the GDS")
+        return found
+
+    def region(self, name, cell=None):
         """Merged shapes of one drawing layer, flattened, in database units."""
         index = self.layout.layer(*tech.LAYERS[name])
-        return db.Region(self.top.begin_shapes_rec(index)).merged()
+        return db.Region(self.cell(cell).begin_shapes_rec(index)).merged()
 
-    def gates(self):
+    def gates(self, cell=None):
         """Gate regions (poly over diff), left to right."""
-        gates = (self.region("poly") & self.region("diff")).merged()
+        gates = (self.region("poly", cell) & self.region("diff", cell)).merged()
         return sorted(gates.each(), key=lambda gate: gate.bbox().center().x)
+
+    def texts(self, metal):
+        """Port labels of one metal, flattened: (name, point in database units)."""
+        index = self.layout.layer(*tech.LABELS[metal])
+        found = []
+        shapes = self.top.begin_shapes_rec(index)
+        while not shapes.at_end():
+            if shapes.shape().is_text():
+                text = shapes.shape().text.transformed(shapes.trans())
+                found.append((text.string, text.position()))
+            shapes.next()
+        return found
+
+    def pins(self, metal, name):
+        """Pin boxes of one metal, flattened, that hold a label of the name."""
+        index = self.layout.layer(*tech.PINS[metal])
+        points = [point for text, point in self.texts(metal) if text == name]
+        boxes = [polygon.bbox() for polygon in db.Region(self.top.begin_shapes_rec(index)).each()]
+        return [box for box in boxes if any(box.contains(point) for point in points)]
+
+    def boundaries(self, cell=None):
+        """prBoundary shapes drawn in the cell itself, in database units."""
+        index = self.layout.layer(*tech.BOUNDARY)
+        return [shape.polygon for shape in self.cell(cell).shapes(index).each()]
 
 
 @pytest.fixture

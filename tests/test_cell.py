@@ -1,11 +1,13 @@
 # ============================================================================
-# test_cell.py    Cell round trip through GDS, netlist and placement
+# test_cell.py    Cell round trip, placement and rule files
 # ============================================================================
+
+import json
 
 import klayout.db as db
 import pytest
 
-from roadbed import Cell, RoadbedError, mos, tech, via_stack
+from roadbed import Cell, RoadbedError, mirror, mos, pair, tech, via_stack
 
 
 def subckt_line(path, name):
@@ -93,3 +95,37 @@ def test_place_shared_child(direct_first):
 def test_write_makes_folder(tmp_path):
     path = mos("nfet_01v8", 0.42, 0.15).write(tmp_path / "deep" / "er" / "unit.gds")
     assert path.is_file()
+
+
+# ----------------------------------------------------------------------------
+# Matched groups
+# ----------------------------------------------------------------------------
+
+def test_stress_rules_written(tmp_path):
+    cell = mirror("nfet_01v8", 1.0, 0.5, ratio=(1, 2), fingers=2, name="matched")
+    assert max(cell.centroids) - min(cell.centroids) <= 1e-9
+    cell.write(tmp_path / "matched.gds")
+    rules = json.loads((tmp_path / "matched.stress.json").read_text())
+
+    assert rules["format"] == "roadbed stress rules 1" and rules["top"] == "matched"
+    (group,) = rules["groups"]
+    assert group["name"] == "matched.match1" and group["kind"] == "mirror"
+    assert (group["model"], group["w"], group["l"]) == ("nfet_01v8", 1.0, 0.5)
+    assert group["layers"] == {"diff": [65, 20], "poly": [66, 20]}
+    assert {net: len(boxes) for net, boxes in group["devices"].items()} == {"d_ref": 2, "d_out1": 4}
+
+
+def test_stress_rules_follow_the_child(tmp_path):
+    child = pair("nfet_01v8_lvt", w=1, l=0.5, fingers=4, name="matched")
+    parent = Cell("holder")
+    parent.place(child, 0, 0)
+    parent.place(child, 30, 0)
+    parent.write(tmp_path / "holder.gds")
+    groups = json.loads((tmp_path / "holder.stress.json").read_text())["groups"]
+    assert [(group["name"], group["cell"]) for group in groups] == [("matched.match1", "matched")]
+
+
+def test_stale_stress_file_removed(tmp_path):
+    (tmp_path / "unit.stress.json").write_text("{}")
+    mos("nfet_01v8", 0.42, 0.15, name="unit").write(tmp_path / "unit.gds")
+    assert not (tmp_path / "unit.stress.json").exists()

@@ -5,6 +5,7 @@
 import pytest
 
 from roadbed import mos, tech
+from roadbed.mos import SD
 
 DEVICES = ["nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8"]
 SIZES = [(0.42, 0.35, 1), (3.0, 1.5, 4)]
@@ -42,3 +43,14 @@ def test_one_line_per_finger(device, kit_lines):
     assert len(lines) == 3
     for words in lines:
         assert not any(word.lower().startswith(("nf=", "m=", "mult=")) for word in words)
+
+
+@pytest.mark.parametrize("w, l, fingers", SIZES)
+def test_diffusion_lengths(w, l, fingers, kit_lines):
+    lines = kit_lines(mos("nfet_01v8_lvt", w, l, fingers))
+    values = [dict(word.split("=") for word in words if "=" in word) for words in lines]
+    island = tech.snap((fingers + 1) * SD + fingers * l)
+    for index, value in enumerate(values):
+        assert (float(value["w"]), float(value["l"])) == (w, l)
+        assert float(value["sa"]) == pytest.approx(SD + index * (SD + l))
+        assert float(value["sa"]) + l + float(value["sb"]) == pytest.approx(island)

@@ -39,11 +39,12 @@ def test_ports(pattern, fingers):
     assert list(cell.ports) == cell.subckt.ports == ["da", "db", "ga", "gb", "s", "b"]
 
 
+# Every unit stands on its own island, with the dummies at both of its ends
 @pytest.mark.parametrize("pattern, fingers, dummies, count", [
-    ("ABBA",      4, True,  2 * 4 + 2),
-    ("ABBA",      8, 2,     2 * 8 + 4),
+    ("ABBA",      4, True,  2 * 4 + 2 * 1 * 4),
+    ("ABBA",      8, 2,     2 * 8 + 2 * 2 * 4),
     ("ABBA",      4, False, 2 * 4),
-    ("ABBA/BAAB", 8, True,  2 * 8 + 4),
+    ("ABBA/BAAB", 8, True,  2 * 8 + 2 * 1 * 8),
 ])
 def test_one_line_per_finger(pattern, fingers, dummies, count, kit_lines):
     lines = kit_lines(pair("nfet_01v8_lvt", w=1, l=0.5, fingers=fingers, pattern=pattern, dummies=dummies))
@@ -53,13 +54,16 @@ def test_one_line_per_finger(pattern, fingers, dummies, count, kit_lines):
     assert sum(words[2] == "ga" for words in lines) == sum(words[2] == "gb" for words in lines) == fingers
 
 
-def test_dummies_on_bulk(kit_lines):
-    lines = kit_lines(pair("nfet_01v8_lvt", w=1, l=0.5, fingers=4, pattern="ABBA", dummies=1))
-    for words in (lines[0], lines[-1]):
-        assert words[1:5] == ["b", "b", "b", "b"]
-    for words in lines[1:-1]:
-        drain, gate, source = words[1:4]
-        assert (drain, gate) in (("da", "ga"), ("db", "gb")) and source == "s"
+@pytest.mark.parametrize("dummies", [1, 2])
+def test_dummies_on_bulk(dummies, kit_lines):
+    lines = kit_lines(pair("nfet_01v8_lvt", w=1, l=0.5, fingers=4, pattern="ABBA", dummies=dummies))
+    for words in lines[:dummies] + lines[-dummies:]:
+        assert words[1:5] == ["s", "b", "s", "b"]
+    island = {letter: ["b"] * dummies + [gate] * 2 + ["b"] * dummies for letter, gate in (("A", "ga"), ("B", "gb"))}
+    assert [words[2] for words in lines] == sum((island[letter] for letter in "ABBA"), [])
+    for words in lines:
+        drain, gate, source, bulk = words[1:5]
+        assert (drain, gate) in (("da", "ga"), ("db", "gb"), ("s", "b")) and (source, bulk) == ("s", "b")
 
 
 def test_user_call(kit_lines):

@@ -2,7 +2,6 @@
 # test_pair_bench.py    Pair bench against a planted gate shift
 # ============================================================================
 
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -11,14 +10,14 @@ import pytest
 
 from roadbed import pair
 
+from test_stress_bench import transistor_models
+
 ROOT = Path(__file__).resolve().parent.parent
 SHIFT_UV = 250.0
 
 
 def run_bench(tmp_path, shifted):
     """The pair bench on the schematic of pair_n, one gate shifted down by SHIFT_UV, at tt 27 C."""
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    assert kit.is_file(), f"kit model library {kit} is missing"
     cell = pair("nfet_01v8_lvt", w=4, l=1, fingers=4, pattern="ABBA", dummies=True, name="pair_n")
     netlist = cell.netlist(tmp_path / "pair_n.spice").read_text()
 
@@ -27,7 +26,7 @@ def run_bench(tmp_path, shifted):
     inner = {"ga": "gi gb", "gb": "ga gi"}[shifted]
     deck = "\n".join([
         "pair bench with a planted gate shift",
-        f".lib {kit} tt",
+        *transistor_models(),
         ".temp 27",
         ".options num_threads=1",
         ".param vdd = 1.08",

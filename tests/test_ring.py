@@ -7,7 +7,7 @@ import json
 import klayout.db as db
 import pytest
 
-from roadbed import Cell, RoadbedError, guard_ring, mirror, mos, pair, tech
+from roadbed import Cell, RoadbedError, guard_ring, mirror, mos, pair, ring, tech
 
 
 def loop_around(drawn, layer, box):
@@ -24,13 +24,19 @@ def nmos():
     return mos("nfet_01v8_lvt", 1.0, 0.5, fingers=2, name="ringed")
 
 
+def pmos_mirror():
+    cell = mirror("pfet_01v8_lvt", 1.0, 1.0, ratio=(1, 1), fingers=4, name="ringed")
+    assert max(cell.centroids) - min(cell.centroids) <= 1e-9
+    return cell
+
+
 # ----------------------------------------------------------------------------
 # Both kinds
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("make, kind, implant, well", [
     (nmos, "psub_tap", "psdm", False),
-    (lambda: mirror("pfet_01v8_lvt", 1.0, 1.0, ratio=(1, 1), fingers=2, name="ringed"), "nwell_tap", "nsdm", True),
+    (pmos_mirror, "nwell_tap", "nsdm", True),
 ])
 def test_kinds(make, kind, implant, well, read_back):
     cell = make()
@@ -60,8 +66,14 @@ def test_ring_width_and_gap(read_back):
 # Net and port
 # ----------------------------------------------------------------------------
 
-def test_ring_joins_met1_port(read_back):
-    cell = pair("nfet_01v8_lvt", w=1, l=0.5, fingers=4, name="ringed")
+@pytest.mark.parametrize("make", [
+    lambda: pair("nfet_01v8_lvt", w=1, l=0.5, fingers=4, name="ringed"),
+    nmos,
+])
+def test_ring_joins_met1_port(make, read_back):
+    cell = make()
+    ports = list(cell.subckt.ports)
+    old = {shape.dbox for shape in cell.top.shapes(cell.layer("met1")).each()}
     guard_ring(cell, "psub_tap")
     drawn = read_back(cell)
     _, pad = cell.ports["b"]
@@ -69,7 +81,16 @@ def test_ring_joins_met1_port(read_back):
     piece = met1.interacting(db.Region(pad.to_itype(tech.DBU)))
     assert piece.count() == 1
     assert piece.bbox() == met1.bbox()
-    assert cell.subckt.ports == ["da", "db", "ga", "gb", "s", "b"]
+    assert cell.subckt.ports == ports
+
+    # The bridge is the one new met1 box inside the ring's inner edge
+    inner = db.DBox(*cell.rings[0]["enclosed"]).enlarged(ring.GAP, ring.GAP)
+    (bridge,) = [shape.dbox for shape in cell.top.shapes(cell.layer("met1")).each()
+                 if shape.dbox not in old and inner.contains(shape.dbox.center())]
+    assert (bridge & pad).area() == pytest.approx(0)
+    assert (bridge + pad).area() == pytest.approx(bridge.area() + pad.area())
+    assert (bridge.left == pytest.approx(inner.left) or bridge.right == pytest.approx(inner.right)
+            or bridge.bottom == pytest.approx(inner.bottom) or bridge.top == pytest.approx(inner.top))
 
 
 def test_ring_net_becomes_port():
@@ -149,7 +170,7 @@ def test_stale_rule_file_removed(tmp_path):
 
 @pytest.mark.parametrize("make, kind", [
     (nmos, "psub_tap"),
-    (lambda: mirror("pfet_01v8_lvt", 1.0, 1.0, ratio=(1, 1), fingers=2, name="ringed"), "nwell_tap"),
+    (pmos_mirror, "nwell_tap"),
 ])
 def test_ring_check_passes_a_drawn_ring(make, kind, tmp_path):
     from roadbed.ringcheck import check

@@ -1,10 +1,10 @@
 # ============================================================================
-# test_via.py    Via stack cut counts and refused sizes
+# test_via.py    Via stack cuts, refused sizes and placement
 # ============================================================================
 
 import pytest
 
-from roadbed import RoadbedError, tech, via_stack
+from roadbed import Cell, RoadbedError, place_stack, tech, via_stack
 
 # Cuts of a 1.0 by 1.0 um li to met4 stack, per side squared.
 # margin = largest enclosure of the cut by either layer, ends included.
@@ -38,3 +38,14 @@ def test_bottom_above_top():
 def test_unknown_layer():
     with pytest.raises(RoadbedError, match="nokit"):
         via_stack("li", "nokit", 1.0, 1.0)
+
+
+@pytest.mark.parametrize("x, y", [(0, 0), (2.35, -1.2)])
+def test_place_stack_at_the_pads(x, y, read_back):
+    parent = Cell("holder")
+    place_stack(parent, via_stack("met2", "met4", 0.8, 0.6, name="stack"), x, y)
+    drawn = read_back(parent)
+    for metal in ("met2", "met3", "met4"):
+        pad = drawn.region(metal).bbox()
+        assert (pad.left, pad.bottom) == (tech.nm(x), tech.nm(y)), metal
+        assert (pad.width(), pad.height()) == (800, 600), metal

@@ -13,10 +13,15 @@ section III.A.
 
 The primitives that exist now are the MOS finger row (nfet_01v8_lvt,
 pfet_01v8_lvt and nfet_01v8, with their own taps), `via_stack`, `mirror`, the
-common-centroid `pair` and `guard_ring`. A guard ring writes its ring rule
-next to the GDS, and the project's ring check holds the drawn ring to it.
-Their datasheet is doc/prims.rst, and the findings of the design review and
-how each is covered are in doc/design_review.rst.
+common-centroid `pair` and `guard_ring`. Matched devices stand on diffusion
+islands of their own, every tap row is strapped in met1, and every cell
+carries a boundary at which it can be abutted to any other. A guard ring
+writes its ring rule next to the GDS, and the project's ring check holds the
+drawn ring to it. Every mirror and pair writes its matched groups next to the
+GDS too, and the project's stress check holds their diffusion stress to the
+limits of roadbed architecture, section 2.5.
+Their datasheet, roadbed primitives, is in doc/prims.rst, and the findings of
+the design reviews and how each is covered are in doc/design_review.rst.
 
 ## 2. Set-up
 
@@ -28,8 +33,8 @@ tests. Each installs what it needs into a virtual environment in .venv.
     python3 -m venv .venv && .venv/bin/pip install -e '.[test]' && make test
 
 Continuous integration runs .ci/run, which installs its packages, runs the
-second command, builds every layout, runs the ring check and runs the
-sign-off of every configuration.
+second command, builds every layout, runs the ring check and the stress
+check and runs the sign-off of every configuration.
 
 ## 3. Sign-off
 
@@ -44,8 +49,9 @@ The make targets are listed below. NAME selects a configuration in signoff/.
 
 | Command | Action |
 |---|---|
-| make layout NAME=prims | runs blocks/NAME.py, writes build/CELL.gds, build/CELL.spice and the ring rules build/CELL.ring.json, runs the device check on every netlist |
+| make layout NAME=prims | runs blocks/NAME.py, writes build/CELL.gds, build/CELL.spice, the ring rules build/CELL.ring.json and the matched groups build/CELL.stress.json, runs the device check on every netlist |
 | make ringcheck NAME=prims | the ring check on every ringed GDS listed in build/NAME.rings, without rebuilding; fails on an open or narrow ring |
+| make stress NAME=prims | the stress check on every GDS listed in build/NAME.stress, without rebuilding; fails when two devices of a matched group see unequal diffusion stress |
 | make drc NAME=prims (also lvs, pex) | signoff run with --only for that check |
 | make bench NAME=prims CORNER=ss VDD=1.08 | signoff sim of every bench of the configuration at that corner and supply |
 | make mc NAME=prims RUNS=40 SEED=7 | signoff sim of every bench with that many mismatch samples and that seed |
