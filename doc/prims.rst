@@ -12,14 +12,19 @@ The primitives draw SKY130 transistors and their wiring with klayout.db and
 write the SPICE subcircuit of the same circuit from the same calls. Every
 call returns a Cell. Transistors lie in rows of vertical fingers. Each source
 and drain region carries a contact column from licon to a met1 strip, the
-gate lines run above the row, and a tap row and the met2 rails run below it.
-Every cell carries its own tap row, a p-tap for NMOS and an n-tap in the same
-n-well for PMOS. A row may break its diffusion between two fingers, so that
-dummies can stand on islands of their own. Each finger is written as one kit
-device line, with no nf= and no m=.
+gate lines run above the row, and the met2 rails and, lowest, a tap row with
+a met1 strap run below it. Every cell carries its own tap row, a p-tap for
+NMOS and an n-tap in the same n-well for PMOS. Matched devices are built from
+units that each stand on a diffusion island of their own, with the same
+dummy gates at both ends, so every matched finger sees the same diffusion
+lengths. Each finger is written as one kit device line with its sa and sb,
+and with no nf= and no m=.
 
-A guard ring can be drawn around any cell. Its ring rule is written next to
-the GDS, and the ring check (``make ringcheck``) holds the drawn ring to it.
+Every cell carries a boundary (prBoundary) at which it can be abutted to any
+other cell. A guard ring can be drawn around any cell. The ring rule and the
+matched groups are written next to the GDS, and two own checks hold the
+drawn layout to them: the ring check (``make ringcheck``) and the stress
+check (``make stress``).
 
 Every coordinate lies on the 5 nm grid. The rule values that the drawing
 uses are kept in roadbed/tech.py, each beside the name of its kit rule.
@@ -52,22 +57,29 @@ Member                         Meaning
 cell.layout, cell.top          the klayout.db.Layout and its top cell
 cell.ports                     port name to (layer, box), on met1 to met4
 cell.subckt                    name, port order, device lines and instances
-cell.write(path)               writes the GDS, making the folder, and the
-                               ring rules beside it (NAME.ring.json)
+cell.write(path)               writes the GDS with its boundary and without
+                               timestamps, making the folder, and the ring
+                               rules (NAME.ring.json) and matched groups
+                               (NAME.stress.json) beside it
 cell.netlist(path)             writes the subcircuit and those it instantiates,
                                then runs the device check on the file
 cell.place(child, x, y,        instantiates a child in the layout and the
-mirror, nets)                  subcircuit; mirror flips it left to right, and
-                               nets maps its ports to nets of the parent
-cell.bbox                      bounding box in um
-cell.rings                     ring rules of the cell and of the children
-                               placed in it
+mirror, nets)                  subcircuit with its boundary's lower-left
+                               corner at (x, y), mirrored left to right or
+                               not; nets maps its ports to nets of the parent
+cell.bbox                      box of the drawn shapes in um
+cell.boundary                  the boundary box in um (section 9)
+cell.match(kind, model, w, l,  records a matched group for the stress check:
+devices)                       device name to the gate boxes of its fingers
+cell.rings, cell.stress        ring rules and matched groups of the cell and
+                               of the children placed in it
 =============================  ==============================================
 
 A port is a metal shape, a pin shape and a text label, all in the top cell.
 A child is copied into the parent once by name, and a second, different cell
 of the same name is refused. A child with an empty subcircuit, such as a via
-stack, adds geometry only.
+stack, adds geometry only. A rebuild writes the same GDS bytes, because no
+timestamp is written.
 
 4. mos
 ------
@@ -82,8 +94,11 @@ Port    Layer   Net
 d       met2    drain rail
 g       met1    gate line above the row
 s       met2    source rail
-b       met1    pad at the left end of the tap row
+b       met1    the tap row's met1 strap, its whole length
 ======  ======  ==========================================
+
+The single transistor is not matched, so it stands on one island without
+dummies. Its fingers still carry their sa and sb.
 
 5. via_stack
 ------------
@@ -105,33 +120,49 @@ via3   0.20          0.20          0.09            0.38
 =====  ============  ============  ==============  =================
 
 A 1.0 by 1.0 um stack from li to met4 holds 4 mcon, 9 via, 4 via2 and
-4 via3 cuts. The stack has no port. It is signed off inside mirror_p, at
-0.8 by 0.4, 1.6 by 0.4 (met2 to met4) and 0.8 by 0.8 um (li to met4).
+4 via3 cuts. The stack has no port. Its boundary lies half the widest
+spacing of its layers outside the pads, so ``place_stack(cell, stack, x,
+y)`` places it with the pads' lower-left corner at (x, y). It is signed off
+inside mirror_p, at 0.8 by 0.4, 1.6 by 0.4 (met2 to met4) and 0.8 by 0.8 um
+(li to met4), and on its own in the abutment cell.
 
 6. mirror
 ---------
 
-``mirror(device, w, l, ratio=(1, k), fingers, dummies=True)`` draws a
+``mirror(device, w, l, ratio=(1, k), fingers=4, dummies=True)`` draws a
 current mirror on one row. The reference has ``fingers * ratio[0]`` fingers
-and output k has ``fingers * ratio[k]``. Fingers come in pairs that share
-their drain, so every device's count must be even. The pairs are
-interleaved symmetrically about the row's centre where the counts allow, so
-that the reference and each output share one centroid, and linear gradients
-cancel. All gates lie on one gate line, which is tied to the reference
-drain. The dummy fingers at both ends have their gates on the bulk and both
-diffusions on the source. Its ports are listed below.
+and output k has ``fingers * ratio[k]``. A unit is two fingers that share
+their drain, so every device's count must be even, and each unit stands on a
+diffusion island of its own with ``dummies`` dummy gates at each end (one
+for True). The units are ordered so that every device has its centroid at
+the centre of the row, and linear gradients cancel. Even unit counts are
+split into two mirrored halves and a single odd count takes the middle. With
+two or more odd counts an order is searched for (for example 0 1 1 2 0 0 1
+for ratio (3, 3, 1) at fingers=2). A ratio for which no centred order is
+found is refused, with an error that names the ratio and the fingers and
+says to double the fingers, as for (1, 3) and (1, 1, 1) at fingers=2.
+cell.centroids holds each device's centroid in unit pitches from the centre.
+
+All gates lie on one gate line, which is tied to the reference drain. The
+dummy gates sit on the source at both ends of every island, with their gates
+on the bulk through poly pads tied to the tap row on li. Its ports are
+listed below.
 
 ===============  ======  ================================================
 Port             Layer   Net
 ===============  ======  ================================================
-d_ref            met2    reference drain and the gate line
+d_ref            met2    reference drain and the gate line, the top rail
 d_out1, d_out2   met2    output drains, one per entry of ratio after the first
-s                met2    sources and the dummies' diffusions
-b                met1    bulk, the tap row and the dummies' gates
+s                met2    sources and the dummies' diffusions, the first
+                         s rail
+b                met1    bulk, the tap strap and the dummies' gates
 ===============  ======  ================================================
 
-Every source and drain strip runs down to the lowest rail, so the wiring of
-each device is alike, and joins its own rail through one via.
+The rails run from the top in the order d_ref, s, d_out1, s, d_out2, ..., s,
+so the gate-tied reference rail never runs beside an output, and every
+output rail has a source rail on both sides. Every source and drain strip
+runs down to the lowest rail, so the wiring of each device is alike, and
+joins each rail of its own net through one via.
 
 7. pair
 -------
@@ -142,20 +173,21 @@ pattern gives the order of the units from the left, with rows separated by a
 slash and the first row on top (``'ABBA/BAAB'``). Every letter is one unit of
 ``fingers`` divided by the number of A letters, and that count must be even,
 so that a unit's drains lie between its own gates and its sources are
-outermost. Neighbouring units then share only source regions. The user's
-call ``pair('nfet_01v8_lvt', w=4, l=1, fingers=4, pattern='ABBA')`` gives
-two fingers a unit.
+outermost. Every unit stands on a diffusion island of its own with
+``dummies`` dummy gates at each end, as in the mirror, so A and B see the
+same diffusion lengths. The user's call ``pair('nfet_01v8_lvt', w=4, l=1,
+fingers=4, pattern='ABBA')`` gives two fingers a unit.
 
 Each unit has its own gate head above the row: a poly bar over its fingers,
 contacted up to met1, whose strip runs to the top gate rail and joins its own
 rail through one via. The drain and source strips run down to the lowest
 rail below the row in the same way, so A and B have the same wiring in
-drains, gates and the common source. The dummies stand on their own
-diffusion islands at both row ends, one diffusion space from the active
-island, with gate, source and drain tied to the bulk on the tap row. Rows of
-a two-row pattern are copies of one drawing with A and B exchanged, placed
-one above the other and joined by met3 buses at the right end of their
-rails, so every device holds the same set of positions.
+drains, gates and the common source. The dummy gates are on the bulk, and
+both their diffusions on the common source. Rows of a two-row pattern are
+copies of one drawing with A and B exchanged, abutted at their boundaries,
+one above the other, and joined by met3 buses at the right end of their
+rails and by a met1 bar at the left end of their tap straps, so every device
+holds the same set of positions.
 
 A pattern is refused, with an error that names it, when it is empty or has
 an empty row, holds a letter other than A and B, has rows of unequal length,
@@ -165,16 +197,16 @@ The ports are listed below.
 ======  ======  ==================================================
 Port    Layer   Net
 ======  ======  ==================================================
-da      met2    drain of A, the top drain rail
-db      met2    drain of B
+da      met2    drain of A, the top rail below the row
+db      met2    drain of B, the lowest rail
 ga      met2    gate of A, the lower gate rail above the row
 gb      met2    gate of B, the upper gate rail
-s       met2    common source, the lowest rail
-b       met1    bulk, the tap row, the dummies and any guard ring
+s       met2    common source, the rail between the drain rails
+b       met1    bulk, the tap strap, the dummy gates and any guard ring
 ======  ======  ==================================================
 
-The source rail lies between the drain rails and the gate rails of the row
-below, so in a two-row pair no drain rail runs beside a gate rail.
+Each drain rail has the source rail on one side and no met2 on the other, so
+A and B see the same neighbours, and no drain rail runs beside a gate rail.
 
 8. guard_ring
 -------------
@@ -198,21 +230,180 @@ n-well past the band         0.18 um   difftap.10 (nwell_tap only)
 ===========================  ========  ====================================
 
 The ring is on ``net``, which becomes a port. When the cell already has a
-met1 port of that name, a straight met1 bridge joins the port to the nearest
-side of the ring that it can reach without coming within 0.14 um of other
-met1, and the call is refused if there is none. Otherwise the ring's
-lower-left corner becomes the port.
+met1 port of that name, a straight met1 bridge runs from the port's edge to
+the nearest side of the ring that it can reach without coming within 0.14 um
+of other met1, and the call is refused if there is none. For the primitives
+that is the tap strap, bridged down to the bottom side over its whole
+length. Otherwise the ring's lower-left corner becomes the port. The cell's
+boundary then includes the ring.
 
 The call records the ring's rule: the cell, the kind, the net, the layers
-tap, li and met1 with their GDS numbers, the enclosed box (the cell's
-bounding box before the ring) and the minimum width (the band width).
+tap, li and met1 with their GDS numbers, the enclosed box (the box of the
+cell's drawn shapes before the ring) and the minimum width (the band width).
 ``cell.write()`` writes every rule of the cell and of its children to
 NAME.ring.json beside the GDS. A rule keeps the coordinates and the name of
 the cell that carries the ring, so it stays valid when that cell is placed
 in another.
 
-9. Ring check
--------------
+9. Layout rules
+---------------
+
+The primitives keep the layout rules of roadbed architecture, section 2.5.
+How each is kept is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Rule
+     - How the primitives keep it
+   * - Equal diffusion stress
+     - Every matched unit stands on a diffusion island of its own with the
+       same dummy gates at both ends, so every finger of a matched device has
+       the same pair of sa and sb whatever its place in the row. Each finger's
+       sa and sb, from its gate edges to the ends of its island, are written
+       on its device line. The stress check (section 10) holds every matched
+       group to its limit.
+   * - Centred orders only
+     - mirror() refuses a ratio for which no centred order is found, and
+       pair() a pattern whose A and B centroids differ (sections 6 and 7).
+   * - Tap strap
+     - The tap row lies lowest in the cell, under a met1 strap over the
+       whole length of its li, with mcon at a fixed pitch of 0.36 um (ct.1
+       plus ct.2) between 0.06 um end margins. The b port is the whole
+       strap. Dummy gate pads reach the tap on li.
+   * - Boundary
+     - Every cell written or placed carries a prBoundary box (GDS 235/4).
+       Each drawn layer lies at least half its governing spacing inside it,
+       as listed below, so cells abutted at their boundaries keep the full
+       spacing. place() puts the boundary's lower-left corner at (x, y),
+       mirrored or not.
+   * - Rail order
+     - In a mirror, the source rail lies between the gate-tied reference
+       rail and the outputs, and every output rail has a source rail on both
+       sides. In a pair, each drain rail has the source rail on one side.
+   * - Same bytes
+     - GDS is written without timestamps.
+
+The half spacings of the boundary are listed below. The n-well's half
+spacing covers the n-well to diffusion rules as well (difftap.9, 0.34 um, and
+difftap.11, 0.13 um), because the implants lie inside their own half
+spacing.
+
+==============================  ==============  ============
+Layers                          Half spacing    Rule
+==============================  ==============  ============
+nwell                           0.635 um        nwell.2a
+nsdm, psdm, lvtn                0.19 um         nsd.2, psd.2, lvtn.2
+diff, tap                       0.135 um        difftap.3
+npc                             0.135 um        npc.2
+poly                            0.105 um        poly.2
+via2, via3                      0.10 um         via2.2, via3.2
+mcon                            0.095 um        ct.2
+licon, li, via                  0.085 um        licon.2, li.3, via.2
+met1, met2                      0.07 um         m1.2, m2.2
+met3, met4                      0.15 um         m3.2, m4.2
+==============================  ==============  ============
+
+The cell abut of prims holds the abutments that the rule promises. One small
+cell of each of nine kinds (an nfet and a pfet mirror, a one-row nfet and a
+two-row pfet pair, an nfet and a pfet transistor, the same transistors in a
+psub_tap and an nwell_tap ring, and a via stack from li to met4) is placed
+along a walk through every ordered pair of kinds, each kind also followed by
+itself. The walk is laid once in lines, each cell beside the next, and once
+in columns, each cell above the next, and every kind stands once beside its
+own mirror image. The n-type cells share the substrate net vsub. The cell
+holds 192 placements and is clean in drc and lvs (section 12).
+
+10. Stress check
+----------------
+
+A layout whose matched fingers see unequal diffusion stress passes DRC, LVS
+and every extracted bench, because Magic's extraction writes no sa and sb.
+``make stress NAME=...`` runs ``python -m roadbed.stress`` on every GDS
+listed in build/NAME.stress, each with its NAME.stress.json beside it, which
+cell.match() filled with every matched group: the reference and outputs of
+a mirror, A and B of a pair. For every finger the check finds the gate of
+poly over diffusion at the recorded box, in the named cell flattened, and
+measures sa and sb along the channel to the ends of that diffusion. It reads
+the kit's length-of-diffusion coefficients from the model card that ngspice
+selects for the finger's w and l (models_fet.spice of the combined library)
+and applies the BSIM4 4.5 stress equations: the mobility factor from ku0 and
+the threshold shift from kvth0, each against the card's reference saref and
+sbref. A finger's current change is the mobility change minus gm/Id times the
+change of the threshold's magnitude, and a device's is the mean over its
+fingers.
+
+gm/Id is not known from the layout, so the check takes the worse of 5 and
+25 1/V, the ends of the range from strong to weak inversion. The limits are
+listed below.
+
+==========  ==============================================  ===============
+Kind        Figure                                          Limit
+==========  ==============================================  ===============
+mirror      largest minus smallest current change of its    0.1 %
+            devices
+array       the same, over the units                        0.1 %
+pair        current change of A minus that of B, over       20 uV
+            gm/Id, as input offset
+==========  ==============================================  ===============
+
+The check prints one line a group, with the figure, the gm/Id it came from,
+and every device's change with its fingers' sa and sb, and exits with 0 when
+every group passes, 1 when one fails and 2 when it cannot run. It cannot run
+on a missing GDS, rule file or kit card, a rule file that is not JSON or
+lacks a field, a box with no gate under it, a device name outside the
+allowed list, a cell that is not in the GDS, and a list file that is missing
+or empty.
+
+ngspice 45 carries only the threshold part of the effect for these cards: its
+model code for BSIM4 version 4.5 sets the mobility again from mulu0 after the
+stress block, so the mobility factor is lost in every simulation. The check
+keeps it, and in all three devices it has the same sign as the threshold
+term, so the check's figure is the larger one. The threshold part alone is
+compared with the benches below.
+
+The threshold part is compared with two benches run in ngspice on
+schematic netlists with sa and sb (tests/test_stress_layouts.py, at tt,
+27 C, 1.08 V). Each uses a layout of the layout review: mirror_n as first
+drawn (one shared diffusion with a dummy at each end) and the one-row
+D A B B A D pair of nfet_01v8_lvt 4/1 on a shared diffusion. The check's
+threshold part is taken at the gm/Id of one finger at the bench's operating
+point. The figures are listed below.
+
+==============================  ==========  ===========  =============  ==========
+Layout                          Bench       gm/Id (1/V)  Threshold      Whole
+                                                         part           check
+==============================  ==========  ===========  =============  ==========
+first mirror_n, copy error      +1.487 %    17.09        +1.438 %       2.44 %
+shared D A B B A D pair, offset +1209 uV    23.74        +1217 uV       2127 uV
+==============================  ==========  ===========  =============  ==========
+
+The whole check takes the worse end of the gm/Id range with the mobility
+factor, and both layouts fail it. The same benches with the sa and sb of the
+repaired cells (tests/test_stress_bench.py) move the copy error of mirror_n,
+mirror_p and mirror_pr by under 1e-9 % and the offset of pair_n and pair_nr
+by under 1 uV, against the same netlists with sa and sb taken out.
+
+``make stress NAME=prims`` on the build of section 12 passed every matched
+group with a spread of 0 % and an offset of 0 uV. The stress shift of each
+group's devices, common to all of them, is listed below at gm/Id 5 1/V.
+
+============  ========  ==========================  ============
+Cell          Kind      Device (w / l, um)          Shift
+============  ========  ==========================  ============
+mirror_n      mirror    nfet_01v8 2 / 2             +0.36 %
+mirror_p      mirror    pfet_01v8_lvt 1 / 4         -1.69 %
+mirror_multi  mirror    nfet_01v8_lvt 0.42 / 0.35   -1.55 %
+mirror_pr     mirror    pfet_01v8_lvt 1 / 1         +1.73 %
+pair_n        pair      nfet_01v8_lvt 4 / 1         -1.03 %
+pair_nr       pair      nfet_01v8_lvt 2 / 0.5       -1.36 %
+============  ========  ==========================  ============
+
+The four tiles of the abutment cell with matched groups pass as well.
+
+11. Ring check
+--------------
 
 A ring that is opened or removed changes neither the netlist nor the
 extraction, so DRC, LVS and PEX all pass on it. ``make ringcheck NAME=...``
@@ -242,7 +433,7 @@ side or corner of the enclosed box and a point in the cell's um. The place
 is found from the pieces beside each side and in each corner and is only a
 guide. The verdict does not depend on it.
 
-10. Signed-off cells
+12. Signed-off cells
 --------------------
 
 The cells of signoff/prims.toml are listed below. Each is drawn by
@@ -253,38 +444,42 @@ Cell          Device           W/L (um)      Fingers    Shape
 ============  ===============  ============  =========  ===================================
 mirror_n      nfet_01v8        2 / 2         4 + 4      1:1, the tail mirror's shape
 mirror_p      pfet_01v8_lvt    1 / 4         2 + 4      1:2, ports on met4
-mirror_multi  nfet_01v8_lvt    0.42 / 0.35   4 + 2 + 6  2:1:3, two dummies an end
+mirror_multi  nfet_01v8_lvt    0.42 / 0.35   8 + 4 + 12 2:1:3, two dummies an island end
 mirror_pr     pfet_01v8_lvt    1 / 1         4 + 4      1:1, inside an nwell_tap ring
 pair_n        nfet_01v8_lvt    4 / 1         4 + 4      ABBA, inside a psub_tap ring
 pair_nr       nfet_01v8_lvt    2 / 0.5       8 + 8      ABBA over BAAB
 mos_nlvt      nfet_01v8_lvt    4 / 1         2          one transistor
 mos_plvt      pfet_01v8_lvt    1 / 0.35      3          one transistor
 mos_n         nfet_01v8        0.42 / 0.15   1          one transistor
+abut          all three        small         various    the abutment cell of section 9
 ============  ===============  ============  =========  ===================================
 
 pair_n is the transconductor's input pair as the user types it. The run that
 gave every figure below is ``signoff run signoff/prims.toml`` (signoff 1.6c)
-on commit 09a2376, with parasitics = "rc". It ended SIGNOFF PASS, with every
-cell clean in drc, lvs and pex, every row met at the five corners and the
-planted fault caught. ``make ringcheck NAME=prims`` passed on the same build
-for the rings of mirror_pr and pair_n. The area and wiring capacitance of
-each cell are listed below.
+on the tree of commit 9d97d5b, with parasitics = "rc". It ended SIGNOFF
+PASS, with every cell clean in drc, lvs and pex, every row met at the five
+corners and the three planted faults caught. ``make ringcheck NAME=prims``
+and ``make stress NAME=prims`` passed on the same build. The area and wiring
+capacitance of each cell are listed below. The units on islands of their own
+with dummies at both ends make the rows longer than in the first release
+(mirror_n was 121.72 um2).
 
 ============  ===========  =================
 Cell          Area (um2)   Wiring (fF)
 ============  ===========  =================
-mirror_n      121.72       19.75
-mirror_p      172.56       39.97
-mirror_multi  45.52        14.63
-mirror_pr     100.40       28.48
-pair_n        171.42       21.37
-pair_nr       190.68       38.85
-mos_nlvt      28.08        4.15
-mos_plvt      13.20        4.23
-mos_n         6.37         1.18
+mirror_n      236.98       40.76
+mirror_p      341.90       86.72
+mirror_multi  280.50       89.41
+mirror_pr     217.09       51.78
+pair_n        269.63       31.47
+pair_nr       274.23       52.49
+mos_nlvt      32.81        4.13
+mos_plvt      22.68        4.55
+mos_n         8.70         1.08
+abut          33295        2135
 ============  ===========  =================
 
-11. Copy error
+13. Copy error
 --------------
 
 The mirror benches (benches/mirror.sp, mirror_p.sp and mirror_pr.sp) feed
@@ -296,20 +491,21 @@ current from its ideal value, as a share of that value. The figures of the
 same run are listed below, at the three locked corners and at the two
 crossings, all at 1.08 V.
 
-==============  ========  ========  ========  ========  ========  =============
-Row             tt 27 C   ss 85 C   ff -40 C  ss -40 C  ff 85 C   Limit
-==============  ========  ========  ========  ========  ========  =============
-mirror_copy     0.038 %   0.034 %   0.045 %   0.044 %   0.034 %   at most 0.5 %
-mirror_p_copy   0.050 %   0.047 %   0.056 %   0.060 %   0.044 %   at most 0.5 %
-mirror_pr_copy  0.050 %   0.046 %   0.058 %   0.060 %   0.045 %   at most 0.5 %
-==============  ========  ========  ========  ========  ========  =============
+==============  =========  =========  =========  =========  =========  =============
+Row             tt 27 C    ss 85 C    ff -40 C   ss -40 C   ff 85 C    Limit
+==============  =========  =========  =========  =========  =========  =============
+mirror_copy     0.0088 %   0.0078 %   0.0103 %   0.0101 %   0.0079 %   at most 0.5 %
+mirror_p_copy   0.0011 %   0.0010 %   0.0012 %   0.0013 %   0.0010 %   at most 0.5 %
+mirror_pr_copy  0.0010 %   0.0010 %   0.0012 %   0.0012 %   0.0010 %   at most 0.5 %
+==============  =========  =========  =========  =========  =========  =============
 
-On the schematic netlists the benches give 1.9e-10 %, 3.5e-11 % and
-7.3e-11 % at tt (``signoff sim signoff/prims.toml mirror --corner tt
---schematic``, and the same for the others), so the error above comes from
-the extracted wiring.
+In the first release the same rows gave 0.034 to 0.060 %. The source rails
+now lie on both sides of every output rail, so the reference rail couples
+to no output, and the extracted wiring of the two devices is closer to
+alike. On the schematic netlists the benches give under 1e-9 % at tt, with
+or without sa and sb, so the figures above come from the extracted wiring.
 
-12. Input offset
+14. Input offset
 ----------------
 
 The pair benches (benches/pair.sp for pair_n, pair_rows.sp for pair_nr) hold
@@ -322,20 +518,19 @@ figures of the same run are listed below, all at 1.08 V.
 ================  ========  ========  ========  ========  ========  =============
 Row               tt 27 C   ss 85 C   ff -40 C  ss -40 C  ff 85 C   Limit
 ================  ========  ========  ========  ========  ========  =============
-pair_offset       5.29 uV   4.64 uV   5.75 uV   5.86 uV   4.13 uV   at most 100 uV
-pair_rows_offset  0.14 uV   0.53 uV   0.14 uV   0.13 uV   0.53 uV   at most 100 uV
+pair_offset       2.83 uV   5.53 uV   2.83 uV   2.84 uV   6.92 uV   at most 100 uV
+pair_rows_offset  1.13 uV   1.33 uV   1.16 uV   1.22 uV   1.20 uV   at most 100 uV
 ================  ========  ========  ========  ========  ========  =============
 
-On the schematic netlists the benches give 8e-7 uV and 5e-7 uV at tt, so the
-figures above come from the extracted wiring. The signed offset of pair_n is
--5.29 uV at tt (A needs less gate voltage than B).
+On the schematic netlists the benches give under 1 uV at tt, with or
+without sa and sb, so the figures above come from the extracted wiring.
 
 The bench is compared with a known offset in tests/test_pair_bench.py, which
 runs it in ngspice on the schematic of pair_n at tt with a 250 uV source in
 series with one gate inside the pair. It reads +250 uV with the source on
 ga and -250 uV with it on gb, within 1 uV.
 
-13. Mismatch
+15. Mismatch
 ------------
 
 The mirror benches also print the signed copy deviation, and the pair bench
@@ -354,43 +549,62 @@ For the pair the threshold difference is the offset itself.
 Row                  Sigma, 40     gm/Id (1/V)  Sigma of VT       Hand
                      samples                    difference (mV)   estimate
 ===================  ============  ===========  ================  ============
-mirror_copy_sigma    2.21 %        17.1         1.19              2.03 %
-mirror_p_copy_sigma  2.56 %        6.49         4.71              3.06 %
-pair_offset_sigma    1820 uV       not used     1.93              1929 uV
+mirror_copy_sigma    2.18 %        17.1         1.19              2.03 %
+mirror_p_copy_sigma  1.94 %        6.49         4.71              3.06 %
+pair_offset_sigma    1675 uV       not used     1.93              1929 uV
 ===================  ============  ===========  ================  ============
 
 The estimate leaves out the kit's other mismatch terms, and a standard
 deviation from 40 samples has a spread of about 11 %, so agreement within
-about 20 % is all that is expected. Every figure lies under its stretch
-bound (3 % and 3000 uV), which gates nothing.
+about 20 % is all that is expected. The dummies added to every island
+changed the order of the random draws, so the samples differ from the
+first release's. mirror_p_copy_sigma lies 37 % under its estimate. A run of
+200 samples with another seed (``signoff sim signoff/prims.toml mirror_p
+--samples 200 --seed 11``) gave 2.53 %, 17 % under it, so the 40-sample
+figure is a low draw. Every figure lies under its stretch bound (3 % and
+3000 uV), which gates nothing.
 
-14. Planted fault
------------------
+16. Planted faults
+------------------
 
-The fault below is planted by signoff in a copy of the project and must make
-its command fail with the words given. It was caught in the same run.
+The faults below are planted by signoff in a copy of the project and must
+make a check fail. All three were caught in the same run.
 
-===========  ===================================  ============================  ==========
-Fault        Change                               Command                       Says
-===========  ===================================  ============================  ==========
-ring_opened  tests/faults/ring_opened.patch       make ringcheck NAME=prims     ring open
-             erases the left side of pair_n's
-             ring from the layout only
-===========  ===================================  ============================  ==========
+===============  ===================================  ============================  ================
+Fault            Change                               Caught by                     Says
+===============  ===================================  ============================  ================
+ring_opened      tests/faults/ring_opened.patch       make ringcheck NAME=prims     ring open
+                 erases the left side of pair_n's
+                 ring from the layout only
+dummy_dropped    tests/faults/dummy_dropped.patch     make stress NAME=prims        FAIL, spread
+                 drops the right-hand dummy gate of
+                 the last island of every row
+boundary_shrunk  tests/faults/boundary_shrunk.patch   drc of the cell abut          nwell.2a
+                 keeps n-well 0.40 um inside every
+                 boundary instead of 0.635 um
+===============  ===================================  ============================  ================
 
-DRC, LVS and PEX of the patched copy all pass, because the open ring still
-reaches the substrate on three sides, so only the ring check fails it.
+DRC, LVS and PEX of the copy with an open ring all pass, because the open
+ring still reaches the substrate on three sides. A dropped dummy leaves a
+correct drawing and netlist. A boundary too close to the n-well is clean in
+every cell alone and fails only where two cells with n-well abut.
 
-15. Limits of this release
+17. Limits of this release
 --------------------------
 
-The one-row pair has its A and B fingers at different distances from the
-ends of the active island, so their diffusion stress differs. The kit's
-models carry that effect only through each finger's sa and sb, which the
-written netlist and Magic's extraction leave at 0, so no bench above shows
-it (design review, "Layout review of the first primitives", case L1, and
-"Review of the changed plan", case R4, which put it at -2.3 % of current for
-a one-row 4/1 pair). The two-row pattern gives every device the same set of
-positions. Identical sa and sb for every matched finger, the stress check and
-the other layout rules of roadbed architecture, section 2.5, come with the
-primitive repairs that follow this release.
+The stress check holds only what the kit's models describe through sa and
+sb. Effects of the distance to the neighbouring diffusion (the shallow
+trench width) and of the well edge are not in the cards, so the end islands
+of a row, which have no neighbour on their outer side, are not judged
+against the inner ones. The check takes a fixed gm/Id range rather than each
+device's bias, and leaves out the saturation velocity term (kvsat), which is
+about 2e-4 of current here.
+
+The benches cannot show the mobility part of the stress effect, because
+ngspice 45 drops it for these cards (section 10), so the stress check alone
+stands for it.
+
+Units on islands of their own with dummies at both ends make a mirror about
+twice as long as on one shared diffusion (mirror_n: 236.98 against
+121.72 um2). The dummy gates keep the device's L, so that the poly pitch
+beside every active gate is the same.

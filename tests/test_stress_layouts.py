@@ -109,6 +109,8 @@ def test_old_mirror_against_bench(tmp_path):
     """First mirror_n layout: the bench's copy error with sa and sb is the check's threshold part."""
     diff, gates, groups = old_mirror_n()
     cell, gds = drawn(tmp_path, "mirror_n", "nfet_01v8", 2, 2, diff, gates, groups, ["d_ref", "d_out1", "s", "b"])
+    (result,) = stress.check(gds)
+    assert not result.ok
     netlist = cell.netlist(tmp_path / "mirror_n.spice").read_text()
     simulated = run(tmp_path, "mirror.sp", netlist, "copy_dev_pct", "bench")
     gm_id = gm_over_id(tmp_path, "mirror.sp", netlist, 2, "nfet_01v8")
