@@ -13,7 +13,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import tech
+from . import checkrun, tech
 from .errors import RoadbedError
 
 FORMAT = "roadbed stress rules 1"
@@ -89,15 +89,11 @@ class Result:
 # Rule file
 # ----------------------------------------------------------------------------
 
-def _number(value):
-    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+_number = checkrun.number
 
 
-def _text(where, group, field):
-    value = group.get(field)
-    if not isinstance(value, str) or not value:
-        raise StressCheckError(f"{where}: {field} must be a non-empty string, not {value!r}")
-    return value
+def _text(where, record, field):
+    return checkrun.text(where, record, field, StressCheckError)
 
 
 def _unique(pairs):
@@ -598,52 +594,8 @@ def check(gds_path, rules_path=None):
 # Command line
 # ----------------------------------------------------------------------------
 
-def _gds_paths(argv):
-    paths = []
-    args = iter(argv)
-    for arg in args:
-        if arg == "--list":
-            name = next(args, None)
-            if name is None:
-                raise StressCheckError("--list needs a file")
-            listing = Path(name)
-            if not listing.is_file():
-                raise StressCheckError(f"list file {listing} is missing")
-            named = [line.strip() for line in listing.read_text().splitlines()]
-            named = [line for line in named if line and not line.startswith("#")]
-            if not named:
-                raise StressCheckError(f"list file {listing} names no GDS")
-            paths.extend(named)
-        elif arg.startswith("-"):
-            raise StressCheckError(f"unknown option {arg}")
-        else:
-            paths.append(arg)
-    return paths
-
-
 def main(argv):
-    try:
-        paths = _gds_paths(argv)
-    except StressCheckError as fault:
-        print(f"stress check: {fault}\n{USAGE}", file=sys.stderr)
-        return 2
-    if not paths:
-        print(USAGE, file=sys.stderr)
-        return 2
-
-    status = 0
-    for path in paths:
-        try:
-            results = check(path)
-        except StressCheckError as fault:
-            print(f"stress check: error: {fault}", file=sys.stderr)
-            status = 2
-            continue
-        for result in results:
-            print(result.message)
-        if not all(result.ok for result in results):
-            status = max(status, 1)
-    return status
+    return checkrun.main(argv, "stress check", check, StressCheckError, USAGE)
 
 
 if __name__ == "__main__":

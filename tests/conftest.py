@@ -14,6 +14,28 @@ sys.path.insert(0, str(ROOT))
 from roadbed import tech  # noqa: E402
 
 
+def rects_gds(rects, gds, extra=()):
+    """Writes the GDS of a case's rectangle list: cell, place and LAYER[,LAYER] x0 y0 x1 y1 lines."""
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    cell = None
+    for line in Path(rects).read_text().splitlines() + list(extra):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        if words[0] == "cell":
+            cell = layout.create_cell(words[1])
+        elif words[0] == "place":
+            child = layout.cell(words[1]).cell_index()
+            cell.insert(db.DCellInstArray(child, db.DTrans(float(words[2]), float(words[3]))))
+        else:
+            box = db.DBox(*map(float, words[1:]))
+            for layer in words[0].split(","):
+                cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(box)
+    layout.write(str(gds))
+    return Path(gds)
+
+
 class Drawn:
     """A GDS file read back into a fresh layout."""
 

@@ -11,8 +11,8 @@ from pathlib import Path
 
 import klayout.db as db
 import pytest
+from conftest import rects_gds
 
-from roadbed import tech
 from roadbed.stress import (GM_ID_RANGE, MIRROR_LIMIT_PCT, PAIR_LIMIT_UV, StressCheckError, card, check,
                             finger_change, lod_shift, main, measure, read_rules)
 
@@ -22,25 +22,7 @@ MODELS = "sky130A/libs.tech/combined/continuous/models_fet.spice"
 
 def draw(tmp_path, name, rules=None, extra=()):
     """GDS of a case's rectangle list plus extra lines, with its rule file beside it."""
-    layout = db.Layout()
-    layout.dbu = tech.DBU
-    cell = None
-    lines = (CASES / f"{name}.rects").read_text().splitlines() + list(extra)
-    for line in lines:
-        words = line.split()
-        if not words or words[0].startswith("#"):
-            continue
-        if words[0] == "cell":
-            cell = layout.create_cell(words[1])
-        elif words[0] == "place":
-            child = layout.cell(words[1]).cell_index()
-            cell.insert(db.DCellInstArray(child, db.DTrans(float(words[2]), float(words[3]))))
-        else:
-            box = db.DBox(*map(float, words[1:]))
-            for layer in words[0].split(","):
-                cell.shapes(layout.layer(*tech.LAYERS[layer])).insert(box)
-    gds = tmp_path / f"{name}.gds"
-    layout.write(str(gds))
+    gds = rects_gds(CASES / f"{name}.rects", tmp_path / f"{name}.gds", extra)
     text = json.dumps(rules) if rules is not None else (CASES / f"{name}.stress.json").read_text()
     gds.with_suffix(".stress.json").write_text(text)
     return gds

@@ -61,26 +61,16 @@ def netlists(tmp_path, cell):
     return text, LENGTHS.sub("", text)
 
 
-@pytest.mark.parametrize("maker, bench", [
-    ("mirror_n",  "mirror.sp"),
-    ("mirror_p",  "mirror_p.sp"),
-    ("mirror_pr", "mirror_pr.sp"),
+@pytest.mark.parametrize("maker, bench, figure, bound", [
+    ("mirror_n",  "mirror.sp",    "copy_dev_pct", MIRROR_BOUND_PCT),
+    ("mirror_p",  "mirror_p.sp",  "copy_dev_pct", MIRROR_BOUND_PCT),
+    ("mirror_pr", "mirror_pr.sp", "copy_dev_pct", MIRROR_BOUND_PCT),
+    ("pair_n",    "pair.sp",      "vos_dev_uv",   PAIR_BOUND_UV),
+    ("pair_nr",   "pair_rows.sp", "vos_dev_uv",   PAIR_BOUND_UV),
 ])
-def test_mirror_copy_error(maker, bench, tmp_path):
-    """Layout sa and sb move the signed copy deviation by less than the bound."""
+def test_layout_lengths(maker, bench, figure, bound, tmp_path):
+    """Layout sa and sb move a mirror's signed copy deviation or a pair's signed offset by less than the bound."""
     with_lengths, without = netlists(tmp_path, getattr(prims(), maker)())
-    stressed = run(tmp_path, bench, with_lengths, "copy_dev_pct", "with")
-    plain = run(tmp_path, bench, without, "copy_dev_pct", "without")
-    assert abs(stressed - plain) < MIRROR_BOUND_PCT
-
-
-@pytest.mark.parametrize("maker, bench", [
-    ("pair_n",  "pair.sp"),
-    ("pair_nr", "pair_rows.sp"),
-])
-def test_pair_offset(maker, bench, tmp_path):
-    """Layout sa and sb give the pair a signed offset under the bound."""
-    with_lengths, without = netlists(tmp_path, getattr(prims(), maker)())
-    stressed = run(tmp_path, bench, with_lengths, "vos_dev_uv", "with")
-    plain = run(tmp_path, bench, without, "vos_dev_uv", "without")
-    assert abs(stressed - plain) < PAIR_BOUND_UV
+    stressed = run(tmp_path, bench, with_lengths, figure, "with")
+    plain = run(tmp_path, bench, without, figure, "without")
+    assert abs(stressed - plain) < bound
