@@ -181,10 +181,12 @@ class Cell:
         })
 
     def _mark_boundary(self):
-        """Redraws the prBoundary shape of the top cell from the current shapes."""
+        """Redraws the prBoundary shape of the top cell from the current shapes, and returns its box."""
+        box = self.boundary
         index = self.layout.layer(*tech.BOUNDARY)
         self.top.shapes(index).clear()
-        self.top.shapes(index).insert(self.boundary)
+        self.top.shapes(index).insert(box)
+        return box
 
     # Ports ------------------------------------------------------------------
 
@@ -225,9 +227,8 @@ class Cell:
         if not (tech.on_grid(x) and tech.on_grid(y)):
             raise RoadbedError(f"placement ({x}, {y}) of {child.name} is off the 5 nm grid")
 
-        child._mark_boundary()
+        box = child._mark_boundary()
         index = self._copy(child)
-        box = child.boundary
         if mirror:
             trans = db.DTrans(db.DTrans.M90, db.DVector(tech.snap(x + box.right), tech.snap(y - box.bottom)))
         else:
