@@ -15,27 +15,29 @@ records the time of every step here, measured on this kind of machine.
 -----------------
 
 The times below come from one run of ``bash .ci/run`` on a fresh clone of
-commit 09a2376, with an empty HOME, limited to two cores with
-``taskset -c 0,1``. The clone had no sibling lock folder, so the lock check
-of each signoff run was not applicable there. The plan's estimate is given
-beside each step where the plan has one.
+commit 4e3bead beside the shared folder, with an empty HOME, limited to two
+cores with ``taskset -c 0,1``. It ended with status 0 after 162 s. The
+plan's estimate is given beside each step where the plan has one.
 
 ======================================  ============  ====================
 Step                                    Measured (s)  Estimate (min)
 ======================================  ============  ====================
-installs (apt)                          6             4, with the builds
-virtual environment, pip and pytest     47            3
-make layout NAME=prims                  1             in the installs
+installs (apt)                          4             4, with the builds
+virtual environment, pip and pytest     49            3
+make layout NAME=prims                  2             in the installs
 make ringcheck NAME=prims               under 1       in the installs
-signoff run signoff/prims.toml          61            5
+make stress NAME=prims                  1             in the installs
+signoff run signoff/prims.toml          104           5
 signoff run signoff/dac6.toml           1             18
-signoff run signoff/tuneslice.toml      2             22
-total                                   118           52
+signoff run signoff/tuneslice.toml      1             22
+total                                   162           52
 ======================================  ============  ====================
 
-pytest takes 20 s of its step, 16 s of it in the two ngspice runs of the
-pair bench test, which each load the kit's combined model library. The prims
-run holds 120 mismatch simulations for its three sigma rows and one planted
-fault, which rebuilds the layouts in a copy of the project. The dac6 and
-tuneslice runs have no layout or bench yet, so their times will grow with
-steps 4 to 7 of the order of work.
+pytest takes 23 s of its step for 355 tests. The ngspice runs of the tests
+load only the kit's transistor models and parameter files, not the whole
+combined library, which takes about 0.2 s a run instead of about 7 s. The
+prims run holds 120 mismatch simulations for its three sigma rows, the
+extraction of the abutment cell with its 192 placements, and three planted
+faults, each of which rebuilds the layouts in a copy of the project. The
+dac6 and tuneslice runs have no layout or bench yet, so their times will
+grow with steps 4 to 7 of the order of work.
