@@ -35,6 +35,9 @@ def _centred(counts):
         if step == total:
             return all(value == 0 for value in sums)
         rest = sorted(doubled[slot] for slot in visit[step + 1:])
+        below = [0]
+        for value in rest:
+            below.append(below[-1] + value)       # below[n]: sum of the n smallest places left
         for device in range(len(counts)):
             if not left[device]:
                 continue
@@ -44,7 +47,7 @@ def _centred(counts):
             left[device] -= 1
             sums[device] += doubled[visit[step]]
             order[visit[step]] = device
-            reachable = all(sum(rest[:left[k]]) <= -sums[k] <= sum(rest[len(rest) - left[k]:])
+            reachable = all(below[left[k]] <= -sums[k] <= below[-1] - below[len(rest) - left[k]]
                             for k in range(len(counts)))
             if reachable and place(step + 1):
                 return True
@@ -132,8 +135,8 @@ def mirror(device, w, l, ratio=(1, 1), fingers=4, dummies=True, name=None, rail_
     places = centroids(order, len(ratio))
     if max(places) - min(places) > 1e-9:
         shown = ", ".join(f"{place:+.2f}" for place in places)
-        counts = ", ".join(map(str, units[:-1])) + f" and {units[-1]}"
-        raise RoadbedError(f"ratio={tuple(ratio)} with fingers={fingers} gives {counts} two-finger units, for which "
+        listed = ", ".join(map(str, units[:-1])) + f" and {units[-1]}"
+        raise RoadbedError(f"ratio={tuple(ratio)} with fingers={fingers} gives {listed} two-finger units, for which "
                            f"the search found no order that centres every device (a plain spread puts the "
                            f"centroids at {shown} unit pitches); double the fingers to fingers={2 * fingers} "
                            f"so that every unit count is even")

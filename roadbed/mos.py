@@ -314,8 +314,9 @@ class Row:
         lowest = min(box.bottom for _, box in self.rails)
         vias = [(net, tech.snap(box.center().y - size / 2)) for net, box in self.rails]
         self.strip_bottom = tech.snap(min(lowest, min(y for _, y in vias) - VIA_END))
+        railed = {name for name, _ in self.rails}
         for index, (x, net) in enumerate(self.columns):
-            if net not in {name for name, _ in self.rails}:
+            if net not in railed:
                 raise RoadbedError(f"net {net} of column {index} has no rail")
             self.strip(index, y0=self.strip_bottom)
             x = tech.snap(x - size / 2)

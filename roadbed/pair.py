@@ -111,10 +111,10 @@ def _row(cell, device, w, l, letters, per, ends, height=RAIL_H, reach=0.0):
         cell.port(net, "met2", boxes[net])
     cell.port("b", "met1", strap)
 
-    boxes = {"A": [], "B": []}
+    fingers_of = {"A": [], "B": []}
     for letter, fingers in zip(letters, members):
-        boxes[letter] += [row.gate_box(finger) for finger in fingers]
-    return boxes
+        fingers_of[letter] += [row.gate_box(finger) for finger in fingers]
+    return fingers_of
 
 
 # ----------------------------------------------------------------------------
