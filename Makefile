@@ -14,7 +14,7 @@ CONFIG  = signoff/$(NAME).toml
 
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG))
 
-.PHONY: layout ringcheck stress drc lvs pex bench mc signoff test
+.PHONY: layout ringcheck stress sizing drc lvs pex bench mc signoff test
 
 # ----------------------------------------------------------------------------
 # Build
@@ -30,6 +30,15 @@ ringcheck:
 
 stress:
 	$(PYTHON) -m roadbed.stress --list $(BUILD)/$(NAME).stress
+
+# ----------------------------------------------------------------------------
+# Sizing study
+# ----------------------------------------------------------------------------
+# Tables and runs stay in build/sizing; the sizes and the datasheet are written
+# into blocks/ and doc/.
+
+sizing:
+	$(PYTHON) -m roadbed.sizing $(BUILD)/sizing
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -48,9 +48,13 @@ most serious first, with the state of their cover in this repository.
      - The lower replica element is a triode nfet_01v8 fed by a scaled copy
        of the tail current. The second review (case 1 below) replaces the
        triode with a self-cascode.
-     - Not built. The tuneslice schematic (step 6) brings the operating
-       point at every corner with tail and load margins, and the 5 %
-       replica current sweep. Pending: ``sizing:sweeps``, ``tuneslice:spec:*``.
+     - Built in the sizing study on the slice schematic. ``make sizing``
+       simulates the slice at codes 0 and 63 at all five corners and
+       prints the tail's Vds minus Vdsat minus 50 mV (at least 0.111 V)
+       and the load's Vsd minus Vdsat minus 50 mV (at least 0.123 V). 5 %
+       of the replica current taken away or added moves vcm by at most
+       6.5 mV (Sizing study, section 5). The slice benches come with
+       step 6. Pending: ``tuneslice:spec:*``.
    * - 2
      - Gm was undefined and the tails were 2.5 to 5 times too large, so
        gm_low failed at every corner.
@@ -58,9 +62,14 @@ most serious first, with the state of their cover in this repository.
      - Gm is the current of one output per differential volt (gm/2 of a
        simple pair), with a tail of about 3 uA at code 0 and 9 uA at
        code 63.
-     - Not built. The gm bench of the tuneslice schematic (step 6) and the
-       sizing study (step 3), with gmc checked by hand against
-       2 pi 2 MHz 2 pF. Pending: ``tuneslice:spec:*``, ``sizing:sweeps``.
+     - Partly built. ``make sizing`` prints the corner spread at equal
+       current, the tail span and Gm over gmc from slice operating points
+       at codes 0 and 63 at all five corners: at most 0.560 at code 0 and
+       at least 1.353 at code 63, from an ac run that agrees with gm/2 of
+       the operating point to 0.1 % (Sizing study, sections 4 and 5).
+       tests/test_sizing_study.py checks gmc against 2 pi 2 MHz 2 pF by
+       hand. The gm bench comes with the tuneslice schematic (step 6).
+       Pending: ``tuneslice:spec:*``.
    * - 3
      - No bench closed the common-mode loop, so swapped CMFB inputs or a
        ringing loop would sign off.
@@ -118,9 +127,10 @@ most serious first, with the state of their cover in this repository.
      - serious
      - The diode carries only the DAC current and is wide; iout at code 63
        stays at most vdd - 0.35 V.
-     - Not built. tuneslice static at ss (step 7) and the iout operating
-       point at ss -40 C, a corner of tuneslice now (case 3 below).
-       Pending: ``tuneslice:spec:*``.
+     - Partly built. In ``make sizing`` the iout node at code 63 rests at
+       most at 0.669 V (ss -40 C), 0.061 V under vdd - 0.35 V, at all five
+       corners (Sizing study, section 5). tuneslice static at ss comes with
+       step 7. Pending: ``tuneslice:spec:*``.
    * - 9
      - Degeneration for HD3 cuts the gm span below the 1.86 needed.
      - serious
@@ -131,8 +141,11 @@ most serious first, with the state of their cover in this repository.
        twice.
      - minor
      - Supply is the current into vdd; budget 33.25 uA.
-     - Not built. idd_full_ua at every corner and a hand sum of branch
-       currents (step 6). Pending: ``tuneslice:spec:*``.
+     - Partly built. ``make sizing`` sums the branch currents into vdd of
+       one operating point at code 63 at every corner, and their sum must
+       equal the vdd source's current: 32.02 uA at most (ff 85 C), with
+       the CMFB counted at its planned current (Sizing study, section 6). idd_full_ua comes with step 6. Pending:
+       ``tuneslice:spec:*``.
    * - 11
      - The static bench already exceeds its time budget.
      - minor
@@ -167,9 +180,13 @@ decks and report are in studies/ (report: "Plan review cases", run with
      - The lower replica device is a self-cascode, its gate on vcm. In the
        study a 2.2/1.2 nfet_01v8 drops 0.156 V to 0.215 V over both codes
        and five corners, and vcm stays within 0.643 V to 0.828 V.
-     - Not built. The tuneslice schematic (step 6) with tail and load
-       margins at codes 0 and 63 at every corner. Pending: ``sizing:sweeps``,
-       ``tuneslice:spec:*``.
+     - Built in the sizing study. The lower element is a self-cascode pair
+       of two 1/1.5 nfet_01v8 devices with their gates on vcm, fed with the
+       current of one input finger. At codes 0 and 63 at all five corners
+       vcm lies within 0.638 V to 0.826 V, the tail margin is at least
+       0.111 V and the load margin at least 0.123 V (``make sizing``,
+       Sizing study, sections 4 and 5). The slice benches come with
+       step 6. Pending: ``tuneslice:spec:*``.
    * - 2
      - A common-mode loop that rings can pass cm_start read as the first
        entry into the 20 mV band: the synthetic case enters at 194.7 ns and
@@ -291,8 +308,10 @@ state of their cover.
      - serious
      - iref sinks into an nfet_01v8 diode mirrored into the PMOS replica,
        and every bench checks vbp, vcasc and the LSB.
-     - Not built. The sizing study (step 3) and every dac6 bench. Pending:
-       ``sizing:sweeps``, ``dac6:spec:*``.
+     - Partly built. ``make sizing`` finds the bias without start aids at
+       all five corners, and a supply ramp from 0 V ends within 1 mV and
+       0.1 % of it (Sizing study, section 3). The bias check of every dac6
+       bench comes with steps 4 and 5. Pending: ``dac6:spec:*``.
    * - R2
      - With the trapezoidal method the output alternates between 22.4 and
        9.1 uA 10 us after a 0 to 63 step.
@@ -343,7 +362,43 @@ Each stands in the reason of its pending row too.
   lies outside 1 LSB of its final value. Its check is tested on a ringing
   waveform as well as an RC step.
 
-7. Other findings
+7. Budgets of the plan
+----------------------
+
+The matching and headroom budgets of roadbed architecture, sections 4.1
+and 4.3, are held by ``make sizing`` on the schematic of one unit and of the
+slice, at all five corners. The rows are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+   * - Unit-to-unit sigma of the DAC unit
+     - at most 1.5 %
+     - 1.34 % (source 4/12)
+     - Sizing study, section 2; 40 samples, tt, 1.08 V, seed 7
+   * - Compliance of one unit, 0.3 V to vdd - 0.3 V
+     - at most 1.5 %
+     - 1.28 % (ff 85 C)
+     - Sizing study, section 2
+   * - Tail Vds above Vdsat plus 50 mV
+     - at least 0
+     - 0.111 V (ss -40 C, code 0)
+     - Sizing study, section 5
+   * - Load Vsd above Vdsat plus 50 mV
+     - at least 0
+     - 0.123 V (ss 85 C, code 63)
+     - Sizing study, section 5
+   * - DAC diode at code 63 below vdd - 0.35 V
+     - at least 0
+     - 0.061 V (ss -40 C)
+     - Sizing study, section 5
+
+8. Other findings
 -----------------
 
 The second review's study found that the headroom table of roadbed
