@@ -55,6 +55,25 @@ def vector(instance, model, quantity):
 # Decks
 # ----------------------------------------------------------------------------
 
+def unit_on_bias(sizes, title, process, temp, vdd, supply):
+    """One unit at vdd/2 on its transistor bias, up to an operating point kept in variables."""
+    return [
+        title,
+        spice.library(process),
+        f".temp {temp}",
+        f"vdd vdd 0 {supply}",
+        f"vout out 0 {vdd / 2:g}",
+        "vsense out o 0",
+        *bias(sizes),
+        *unit("u", "o", sizes),
+        ".control",
+        "op",
+        "set vbp_op = $&v(vbp)",
+        "set vcasc_op = $&v(vcasc)",
+        "let unit_op = abs(i(vsense))",
+        "set unit_op = $&unit_op",
+    ]
+
 def compliance_deck(sizes, process, temp, vdd, step=COMPLIANCE_STEP):
     """One unit on the transistor bias; its current against iout from 0.3 V to vdd - 0.3 V."""
     low, high = 0.3, round(vdd - 0.3, 6)
@@ -66,20 +85,7 @@ def compliance_deck(sizes, process, temp, vdd, step=COMPLIANCE_STEP):
         margins.append(f"let m_{part} = abs({vector(tag, 'pfet_01v8_lvt', 'vds')}) - "
                        f"abs({vector(tag, 'pfet_01v8_lvt', 'vdsat')})")
     lines = [
-        "* DAC unit compliance on its transistor bias",
-        spice.library(process),
-        f".temp {temp}",
-        f"vdd vdd 0 {vdd:g}",
-        f"vout out 0 {vdd / 2:g}",
-        "vsense out o 0",
-        *bias(sizes),
-        *unit("u", "o", sizes),
-        ".control",
-        "op",
-        "set vbp_op = $&v(vbp)",
-        "set vcasc_op = $&v(vcasc)",
-        "let unit_op = abs(i(vsense))",
-        "set unit_op = $&unit_op",
+        *unit_on_bias(sizes, "* DAC unit compliance on its transistor bias", process, temp, vdd, f"{vdd:g}"),
         f"dc vout {low:g} {high:g} {step:g}",
         "let unit = abs(i(vsense))",
         "wrdata curve.txt unit",
@@ -128,22 +134,10 @@ MISMATCH_FIGURES = ("vbp", "vcasc", "unit1", "unit2")
 
 
 def ramp_deck(sizes, process, temp, vdd, rise=10e-6, hold=40e-6):
-    """The bias and one unit, supply and reference ramped from 0 V; operating point against the ramp's end."""
+    """The bias and one unit with vdd ramped from 0 V; the ramp's end, to hold against the operating point."""
     lines = [
-        "* DAC bias on a supply ramp from 0 V",
-        spice.library(process),
-        f".temp {temp}",
-        f"vdd vdd 0 pwl(0 0 {rise:g} {vdd:g})",
-        f"vout out 0 {vdd / 2:g}",
-        "vsense out o 0",
-        *bias(sizes),
-        *unit("u", "o", sizes),
-        ".control",
-        "op",
-        "set vbp_op = $&v(vbp)",
-        "set vcasc_op = $&v(vcasc)",
-        "let unit_op = abs(i(vsense))",
-        "set unit_op = $&unit_op",
+        *unit_on_bias(sizes, "* DAC bias on a supply ramp from 0 V", process, temp, vdd,
+                      f"pwl(0 0 {rise:g} {vdd:g})"),
         "option method=gear",
         f"tran {rise / 100:g} {rise + hold:g}",
         "let last = length(v(vbp)) - 1",
