@@ -57,7 +57,7 @@ The make targets are listed below. NAME selects a configuration in signoff/.
 | make layout NAME=prims | runs blocks/NAME.py, writes build/CELL.gds, build/CELL.spice, the ring rules build/CELL.ring.json and the matched groups build/CELL.stress.json, runs the device check on every netlist |
 | make ringcheck NAME=prims | the ring check on every ringed GDS listed in build/NAME.rings, without rebuilding; fails on an open or narrow ring |
 | make stress NAME=prims | the stress check on every GDS listed in build/NAME.stress, without rebuilding; fails when two devices of a matched group see unequal diffusion stress |
-| make sizing | runs the sizing study and rewrites blocks/sizing.toml, doc/sizing.rst and its two plots; about 9 minutes on 8 cores from a clean tree, of which the operating-point tables take half (cached in build/sizing) |
+| make sizing | runs the sizing study and rewrites blocks/sizing.toml, doc/sizing.rst and its two plots; about 9 minutes on six cores from a clean tree, of which the operating-point tables take about half (cached in build/sizing) |
 | make drc NAME=prims (also lvs, pex) | signoff run with --only for that check |
 | make bench NAME=prims CORNER=ss VDD=1.08 | signoff sim of every bench of the configuration at that corner and supply |
 | make mc NAME=prims RUNS=40 SEED=7 | signoff sim of every bench with that many mismatch samples and that seed |
