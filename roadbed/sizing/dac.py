@@ -2,15 +2,13 @@
 # dac.py    Decks of the DAC unit and its bias
 # ============================================================================
 
+from .. import tech
 from . import spice
 
 LSB = 250e-9
 COMPLIANCE_STEP = 0.01
 IREF = 1e-6
 REPLICA_UNITS = 4
-KIT = "sky130_fd_pr__"
-INTERNAL = {"pfet_01v8_lvt": "msky130_fd_pr__pfet_01v8_lvt", "nfet_01v8": "msky130_fd_pr__nfet_01v8",
-            "nfet_01v8_lvt": "msky130_fd_pr__nfet_01v8_lvt"}
 
 
 # ----------------------------------------------------------------------------
@@ -20,7 +18,7 @@ INTERNAL = {"pfet_01v8_lvt": "msky130_fd_pr__pfet_01v8_lvt", "nfet_01v8": "msky1
 def device(name, d, g, s, b, model, size):
     """One instance line a finger; size is (w, l, fingers)."""
     w, l, fingers = size
-    return [f"x{name}f{k} {d} {g} {s} {b} {KIT}{model} w={w:g} l={l:g}" for k in range(fingers)]
+    return [f"x{name}f{k} {d} {g} {s} {b} {tech.PREFIX}{model} w={w:g} l={l:g}" for k in range(fingers)]
 
 
 def unit(name, out, sizes, vbp="vbp", vcasc="vcasc", on="0", off="vdd", dump="0", supply="vdd"):
@@ -44,11 +42,6 @@ def bias(sizes, prefix="", supply="vdd"):
         lines += unit(f"{prefix}r{k}", vbp, sizes, vbp=vbp, vcasc=vcasc, supply=supply)
     lines += device(f"{prefix}cd", vcasc, vcasc, supply, supply, "pfet_01v8_lvt", sizes["vcasc_diode"])
     return lines
-
-
-def vector(instance, model, quantity):
-    """An internal vector of a kit device instance, for example its vdsat."""
-    return f"@m.x{instance}.{INTERNAL[model]}[{quantity}]"
 
 
 # ----------------------------------------------------------------------------
@@ -82,8 +75,8 @@ def compliance_deck(sizes, process, temp, vdd, step=COMPLIANCE_STEP):
     margins = []
     for part, instance in (("source", "us"), ("cascode", "uc"), ("switch", "uw")):
         tag = f"{instance}f0"
-        margins.append(f"let m_{part} = abs({vector(tag, 'pfet_01v8_lvt', 'vds')}) - "
-                       f"abs({vector(tag, 'pfet_01v8_lvt', 'vdsat')})")
+        margins.append(f"let m_{part} = abs({spice.vector('pfet_01v8_lvt', tag, 'vds')}) - "
+                       f"abs({spice.vector('pfet_01v8_lvt', tag, 'vdsat')})")
     lines = [
         *unit_on_bias(sizes, "* DAC unit compliance on its transistor bias", process, temp, vdd, f"{vdd:g}"),
         f"dc vout {low:g} {high:g} {step:g}",

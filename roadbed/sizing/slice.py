@@ -84,10 +84,9 @@ REPLICA_FIGURES = ("vcm_less", "vcm_more")
 
 def deck(sizes, process, temp, vdd, code):
     """Operating point of the slice at one code, corner and supply."""
-    vec = dac.vector
     n_in = sizes["input"][2]
-    gm = " + ".join(f"{vec(f'inaf{k}', 'nfet_01v8_lvt', 'gm')}" for k in range(n_in))
-    ids = " + ".join(f"{vec(f'inaf{k}', 'nfet_01v8_lvt', 'id')}" for k in range(n_in))
+    gm = " + ".join(f"{spice.vector('nfet_01v8_lvt', f'inaf{k}', 'gm')}" for k in range(n_in))
+    ids = " + ".join(f"{spice.vector('nfet_01v8_lvt', f'inaf{k}', 'id')}" for k in range(n_in))
     lines = [
         "* transconductor slice operating point",
         spice.library(process),
@@ -99,10 +98,10 @@ def deck(sizes, process, temp, vdd, code):
         f"let gm = {gm}",
         f"let id_input = abs({ids})",
         "let lsb = abs(i(vbdac)) / 63",
-        f"let vdsat_tail_dac = abs({vec('tdaf0', 'nfet_01v8', 'vdsat')})",
-        f"let vdsat_tail_base = abs({vec('tbaf0', 'nfet_01v8', 'vdsat')})",
-        f"let vdsat_load = abs({vec('ldaf0', 'pfet_01v8_lvt', 'vdsat')})",
-        f"let vdsat_input = abs({vec('inaf0', 'nfet_01v8_lvt', 'vdsat')})",
+        f"let vdsat_tail_dac = abs({spice.vector('nfet_01v8', 'tdaf0', 'vdsat')})",
+        f"let vdsat_tail_base = abs({spice.vector('nfet_01v8', 'tbaf0', 'vdsat')})",
+        f"let vdsat_load = abs({spice.vector('pfet_01v8_lvt', 'ldaf0', 'vdsat')})",
+        f"let vdsat_input = abs({spice.vector('nfet_01v8_lvt', 'inaf0', 'vdsat')})",
         "let replica_drop = v(rs)",
         "let step = abs(i(vbreplica)) / 2 * " + f"{REPLICA_STEP:g}",
         "set less = $&step",

@@ -9,6 +9,7 @@ import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from .. import tech
 from ..errors import RoadbedError
 
 # ----------------------------------------------------------------------------
@@ -22,6 +23,11 @@ SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 class SpiceError(RoadbedError):
     """An ngspice run that failed or printed no usable figure."""
+
+
+def vector(model, instance, quantity):
+    """The internal vector of a kit device instance x<instance>, for example its vdsat."""
+    return f"@m.x{instance}.m{tech.PREFIX}{model}[{quantity}]"
 
 
 def library(process, mismatch=False):

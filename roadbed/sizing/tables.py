@@ -69,10 +69,6 @@ def fingers(device):
     return [(index, float(w), float(l)) for index, (w, l) in enumerate(pairs)]
 
 
-def vector(device, index, quantity):
-    return f"@m.x{index}.m{tech.PREFIX}{device}[{quantity}]"
-
-
 def dc_range(values, name):
     """start, stop and step of an evenly spaced sweep."""
     values = np.asarray(values, dtype=float)
@@ -104,7 +100,7 @@ def deck(device, process, temp, vsb):
     drain = [sign * value for value in dc_range(VDS, "VDS")]
     lines += [".control", "save v(g) v(d) v(b)"]
     for index, _, _ in fingers(device):
-        lines.append("save " + " ".join(vector(device, index, name) for name in QUANTITIES.values()))
+        lines.append("save " + " ".join(spice.vector(device, index, name) for name in QUANTITIES.values()))
     lines += ["dc vg " + " ".join(map(number, gate)) + " vd " + " ".join(map(number, drain)),
               "set filetype=ascii",
               f"write {RAW}",
@@ -251,7 +247,7 @@ def assemble(device, process, temp, raws, texts=()):
         for index, w, l in instances:
             row = lengths.index(l)
             for key, quantity in QUANTITIES.items():
-                name = vector(device, index, quantity)
+                name = spice.vector(device, index, quantity)
                 if name not in vectors:
                     raise SpiceError(f"{where}: vector {name} is missing")
                 values = vectors[name].reshape(len(drain), len(gate)).T

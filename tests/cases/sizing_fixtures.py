@@ -75,7 +75,7 @@ def sweep_deck(block, vgs, vds, vsb, temp, title):
     drain = [sign * value for value in tables.dc_range(vds, "VDS")]
     lines += [".control", "save v(g) v(d) " + " ".join(f"v(b{index})" for index in range(len(vsb)))]
     for index in range(len(vsb)):
-        lines.append("save " + " ".join(tables.vector(model, index, name) for name in tables.QUANTITIES.values()))
+        lines.append("save " + " ".join(spice.vector(model, index, name) for name in tables.QUANTITIES.values()))
     lines += ["dc vg " + " ".join(map(tables.number, gate)) + " vd " + " ".join(map(tables.number, drain)),
               "set filetype=ascii",
               f"write {tables.RAW}",
@@ -88,7 +88,7 @@ def sweep_deck(block, vgs, vds, vsb, temp, title):
 def gate_at(vectors, model, index, vds, current):
     """|VGS| at which finger index carries current at |VDS| = vds, from a swept raw file."""
     gate, drain = np.abs(vectors["v(g)"]), np.abs(vectors["v(d)"])
-    name = next(key for key in vectors if tables.unwrap(key) == tables.vector(model, index, "id"))
+    name = next(key for key in vectors if tables.unwrap(key) == spice.vector(model, index, "id"))
     keep = np.abs(drain - vds) < tables.MATCH
     order = np.argsort(gate[keep])
     rising, flowing = gate[keep][order], vectors[name][keep][order]
