@@ -141,12 +141,12 @@ def second(tmp_path_factory):
     for index, (name, ((model, w, l), table, current, vds, vsb)) in enumerate(biases.items()):
         points[name] = tables.operating_point(table, l, current, vds, vsb)
         sign = 1 if tech.DEVICES[model]["type"] == "n" else -1
-        device = f"@m.x{index}.m{tech.PREFIX}{model}"
         deck += [f"vg{index} g{index} 0 {sign * points[name]['vgs']:.6f}",
                  f"vd{index} d{index} 0 {tables.number(sign * vds)}",
                  f"vb{index} b{index} 0 {tables.number(-sign * vsb)}",
                  f"x{index} d{index} g{index} 0 b{index} {tech.PREFIX}{model} w={w:g} l={l:g}"]
-        control += [f"let id{index} = abs({device}[id])", f"let gm{index} = {device}[gm]"]
+        control += [f"let id{index} = abs({spice.vector(model, index, 'id')})",
+                    f"let gm{index} = {spice.vector(model, index, 'gm')}"]
         prints += [f"$&id{index}", f"$&gm{index}"]
     deck += control + ["echo RESULT " + " ".join(prints), "quit", ".endc", ".end"]
     names = [f"{quantity}{index}" for index in range(len(biases)) for quantity in ("id", "gm")]
