@@ -5,6 +5,7 @@
 import math
 import re
 import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -111,6 +112,44 @@ def test_library_without_kit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SpiceError, match="is missing"):
         spice.library("tt")
+
+
+def fake_ngspice(folder, says):
+    """A stand-in ngspice on PATH whose -v prints the given text."""
+    folder.mkdir(parents=True, exist_ok=True)
+    script = folder / "ngspice"
+    script.write_text(f"#!/bin/sh\nprintf '%s\\n' '{says}'\n")
+    script.chmod(0o755)
+    return folder
+
+
+def test_version(monkeypatch, tmp_path):
+    assert re.fullmatch(r"ngspice-\d+", spice.version())
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "good", "** ngspice-45 : Circuit level simulation program")))
+    assert spice.version() == "ngspice-45"
+    monkeypatch.setenv("PATH", str(fake_ngspice(tmp_path / "garbled", "Circuit level simulation program")))
+    with pytest.raises(SpiceError, match="no version"):
+        spice.version()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(SpiceError, match="cannot be started"):
+        spice.version()
+
+
+def test_commit(monkeypatch, tmp_path):
+    monkeypatch.setattr(study, "ROOT", tmp_path)
+    assert study.commit() == "unknown (not a git checkout)"
+
+    def git(*args):
+        return subprocess.run(["git", "-C", str(tmp_path), *args], check=True, capture_output=True, text=True)
+
+    git("init", "-q")
+    (tmp_path / "deck.sp").write_text("first\n")
+    git("add", "deck.sp")
+    git("-c", "user.name=roadbed", "-c", "user.email=roadbed@localhost", "commit", "-q", "-m", "first")
+    head = git("rev-parse", "--short=7", "HEAD").stdout.strip()
+    assert study.commit() == head
+    (tmp_path / "deck.sp").write_text("second\n")
+    assert study.commit() == f"{head} with uncommitted changes"
 
 
 # ----------------------------------------------------------------------------

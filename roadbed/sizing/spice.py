@@ -41,6 +41,18 @@ def library(process, mismatch=False):
     return f".lib {path} {process}{'_mm' if mismatch else ''}"
 
 
+def version():
+    """The simulator's own version word, such as ngspice-45."""
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError as fault:
+        raise SpiceError(f"ngspice cannot be started: {fault}") from fault
+    found = re.search(r"\bngspice-[\w.+-]+", done.stdout)
+    if not found:
+        raise SpiceError(f"ngspice -v printed no version: {done.stdout[:200]!r}")
+    return found.group(0)
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import math
+import subprocess
 import tomllib
 from pathlib import Path
 
@@ -407,9 +408,25 @@ def lower_study(work, corner_set, base):
 # Whole study
 # ----------------------------------------------------------------------------
 
+def commit():
+    """The checkout's short commit, marked when the tree holds uncommitted changes."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True)
+    try:
+        head = git("rev-parse", "--short=7", "HEAD")
+        changed = git("status", "--porcelain", "--untracked-files=no")
+    except OSError:
+        return "unknown (git cannot be started)"
+    if head.returncode != 0:
+        return "unknown (not a git checkout)"
+    name = head.stdout.strip()
+    return f"{name} with uncommitted changes" if changed.stdout.strip() else name
+
+
 def run(build=None, workers=None):
     """Tables, unit, bias and slice; every figure that the views print."""
     build = Path(build or ROOT / "build" / "sizing")
+    stamp = {"commit": commit(), "ngspice": spice.version()}
     corner_set = corners()
     tables.sweep(build, workers)
 
@@ -433,7 +450,7 @@ def run(build=None, workers=None):
     lower, lower_rows = lower_study(build / "runs" / "slice", corner_set, base)
     sizes = dict(base, replica_lower=(lower["lower"][0], lower["lower"][1], 1))
 
-    return {"corners": corner_set, "attempts": attempts, "chosen": chosen, "bias": bias,
+    return {"run": stamp, "corners": corner_set, "attempts": attempts, "chosen": chosen, "bias": bias,
             "pelgrom": pelgrom, "source_point": source_point, "pair_candidates": candidates,
             "pair": pair, "spread": spread, "diode": diode, "diode_rows": diode_rows, "load": load, "load_rows": load_rows,
             "lower_rows": lower_rows, "sizes": sizes, "points": lower["points"]}
