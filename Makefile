@@ -2,33 +2,75 @@
 # Makefile    Layout, sign-off and tests of roadbed
 # ============================================================================
 
-NAME   ?= prims
-CORNER ?= tt
-VDD    ?= 1.08
-RUNS   ?= 40
-SEED   ?= 7
-PYTHON ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
-BUILD  := build
+NAME      ?= prims
+CORNER    ?= tt
+VDD       ?= 1.08
+RUNS      ?= 40
+SEED      ?= 7
+LONG_SEED ?= 11
+PYTHON    ?= $(if $(wildcard .venv/bin/python),.venv/bin/python,python3)
+BUILD     := build
 
 CONFIG  = signoff/$(NAME).toml
-
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG))
 
-.PHONY: layout ringcheck stress sizing drc lvs pex bench mc signoff test
+# ----------------------------------------------------------------------------
+# Configurations and blocks
+# ----------------------------------------------------------------------------
+# A configuration is signoff/NAME.toml; its block is built once blocks/NAME.py
+# exists. A block without a generator stands as layout:NAME on signoff/pending.
+
+CONFIGS := $(sort $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))))
+BUILT   := $(foreach config,$(CONFIGS),$(if $(wildcard blocks/$(config).py),$(config)))
+UNBUILT := $(filter-out $(BUILT),$(CONFIGS))
+
+known       = $(and $(filter 1,$(words $(NAME))),$(filter $(NAME),$(CONFIGS)))
+pending_row = $(or $(shell grep -m 1 -E '^layout:$(1)[[:space:]]' signoff/pending | tr -s ' '),no layout:$(1) row on signoff/pending)
+no_config   = NAME=$(NAME) is not a configuration in signoff/; the names are $(CONFIGS)
+no_block    = $(NAME) has no generator yet (blocks/$(NAME).py); pending: $(call pending_row,$(NAME))
+
+.PHONY: help name block layout ringcheck stress sizing drc lvs pex bench mc mc-long signoff test
+
+# ----------------------------------------------------------------------------
+# Help
+# ----------------------------------------------------------------------------
+
+help:
+	@echo "Targets (NAME=$(NAME) CORNER=$(CORNER) VDD=$(VDD) RUNS=$(RUNS) SEED=$(SEED)):"
+	@echo "  make layout NAME=...      generator, GDS, netlists, device check"
+	@echo "  make ringcheck NAME=...   ring check of the built GDS"
+	@echo "  make stress NAME=...      stress check of the built GDS"
+	@echo "  make drc|lvs|pex NAME=... one check of signoff run"
+	@echo "  make bench NAME=... CORNER=... VDD=...   every bench at one corner and supply"
+	@echo "  make mc NAME=... RUNS=... SEED=...       every bench over mismatch samples"
+	@echo "  make mc-long RUNS=400     Monte Carlo of every built block, seed $(LONG_SEED)"
+	@echo "  make signoff NAME=...     the whole signoff run"
+	@echo "  make sizing               sizing study, rewrites blocks/sizing.toml and doc/sizing.rst"
+	@echo "  make test                 the pytest suite"
+	@echo "Configurations in signoff/:"
+	@$(foreach config,$(BUILT),printf '  %-10s built by blocks/%s.py\n' $(config) $(config);)
+	@$(foreach config,$(UNBUILT),printf '  %-10s not built yet; %s\n' $(config) "$(call pending_row,$(config))";)
 
 # ----------------------------------------------------------------------------
 # Build
 # ----------------------------------------------------------------------------
+# A bad NAME or a block without a generator stops before anything is run.
 
-layout:
+name:
+	@$(if $(known),:,$(error $(no_config)))
+
+block: name
+	@$(if $(wildcard blocks/$(NAME).py),:,$(error $(no_block)))
+
+layout: block
 	$(PYTHON) blocks/$(NAME).py $(BUILD)
 	$(PYTHON) -m roadbed.netcheck $$(cat $(BUILD)/$(NAME).list)
 
 # Check the built GDS as it stands, so a damaged layout is never rebuilt first
-ringcheck:
+ringcheck: block
 	$(PYTHON) -m roadbed.ringcheck --list $(BUILD)/$(NAME).rings
 
-stress:
+stress: block
 	$(PYTHON) -m roadbed.stress --list $(BUILD)/$(NAME).stress
 
 # ----------------------------------------------------------------------------
@@ -51,10 +93,20 @@ bench: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --at vdd=$(VDD)
 
 mc: layout
-	signoff sim $(CONFIG) $(BENCHES) --samples $(RUNS) --seed $(SEED)
+	signoff sim $(CONFIG) $(BENCHES) --samples $(RUNS) --seed $(SEED) --at vdd=$(VDD)
 
-signoff: layout
+# An unbuilt block is still judged, so that its run lists what is pending
+signoff: name
+	$(if $(wildcard blocks/$(NAME).py),$(MAKE) --no-print-directory layout,@echo "$(no_block)")
 	signoff run $(CONFIG)
+
+# The long run takes its own seed, so its samples differ from the sign-off's
+mc-long: RUNS = 400
+mc-long:
+	@$(foreach config,$(BUILT),echo "mc-long: $(config), $(RUNS) samples, seed $(LONG_SEED), vdd $(VDD) V" && \
+	    $(MAKE) --no-print-directory mc NAME=$(config) RUNS=$(RUNS) SEED=$(LONG_SEED) VDD=$(VDD) &&) :
+	@$(foreach config,$(UNBUILT),echo "mc-long: $(config) not built yet; $(call pending_row,$(config))";)
+	@$(if $(UNBUILT),echo "mc-long: $(words $(UNBUILT)) of $(words $(CONFIGS)) blocks not run" && exit 1,:)
 
 # ----------------------------------------------------------------------------
 # Tests
