@@ -15,6 +15,7 @@ from .errors import RoadbedError
 
 RING_FORMAT = "roadbed ring rules 1"
 STRESS_FORMAT = "roadbed stress rules 1"
+RENAME = "; give one of them its own name= when it is made, for example pair(..., name='pair_left')"
 
 
 # ----------------------------------------------------------------------------
@@ -243,7 +244,7 @@ class Cell:
         if not child.subckt.empty():
             known = self.children.get(child.name)
             if known is not None and known.subckt.text() != child.subckt.text():
-                raise RoadbedError(f"two different subcircuits are named {child.name}")
+                raise RoadbedError(f"two different subcircuits are named {child.name}{RENAME}")
             self.children[child.name] = child
             self._count["I"] += 1
             self.subckt.instances.append(
@@ -258,7 +259,7 @@ class Cell:
             mark = _signature(source)
             if source.name in self._copied:
                 if self._copied[source.name][0] != mark:
-                    raise RoadbedError(f"two different cells are named {source.name}")
+                    raise RoadbedError(f"two different cells are named {source.name}{RENAME}")
                 mapping[index] = self._copied[source.name][1]
                 continue
             if self.layout.has_cell(source.name):
@@ -284,7 +285,7 @@ class Cell:
             text = cell.subckt.text()
             if cell.name in seen:
                 if seen[cell.name] != text:
-                    raise RoadbedError(f"two different subcircuits are named {cell.name}")
+                    raise RoadbedError(f"two different subcircuits are named {cell.name}{RENAME}")
                 return
             seen[cell.name] = text
             order.append(cell.subckt)

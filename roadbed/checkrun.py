@@ -44,8 +44,8 @@ def gds_paths(argv, error):
     return paths
 
 
-def main(argv, title, check, error, usage):
-    """Runs check on every GDS and prints its lines: exit 0 all pass, 1 one fails, 2 cannot run."""
+def main(argv, title, check, error, usage, noun):
+    """Runs check on every GDS, prints its lines and a count: exit 0 all pass, 1 one fails, 2 cannot run."""
     try:
         paths = gds_paths(argv, error)
     except error as fault:
@@ -56,15 +56,22 @@ def main(argv, title, check, error, usage):
         return 2
 
     status = 0
+    passed = judged = unread = 0
     for path in paths:
         try:
             results = check(path)
         except error as fault:
             print(f"{title}: error: {fault}", file=sys.stderr)
             status = 2
+            unread += 1
             continue
         for result in results:
             print(result.message)
+        judged += len(results)
+        passed += sum(result.ok for result in results)
         if not all(result.ok for result in results):
             status = max(status, 1)
+
+    summary = f"{title}: {passed} of {judged} {noun} passed in {len(paths) - unread} of {len(paths)} GDS"
+    print(summary + (f"; {unread} could not be checked" if unread else ""))
     return status

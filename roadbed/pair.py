@@ -138,9 +138,9 @@ def pair(device, w, l, fingers, pattern="ABBA", dummies=True, name=None):
     units = pattern.count("A")
     if fingers % units or (fingers // units) % 2:
         suggest = 2 * units * max(1, round(fingers / (2 * units)))
-        raise RoadbedError(f"fingers={fingers} over the {units} A units of {pattern!r} is not an even count a unit; "
-                           f"each unit shares its drain between two gates, so use a multiple of {2 * units}, "
-                           f"such as fingers={suggest}")
+        raise RoadbedError(f"fingers={fingers} cannot be shared by the {units} A units of {pattern!r}, because "
+                           f"every unit needs an even number of fingers to keep its drain between its gates; "
+                           f"use a multiple of {2 * units}, such as fingers={suggest}")
     per = fingers // units
     ends = int(dummies) if isinstance(dummies, bool) else check_count("dummies", dummies, least=0)
     name = name or f"pair_{device}_w{tech.nm(w)}_l{tech.nm(l)}_f{fingers}_{pattern.replace('/', '_')}"

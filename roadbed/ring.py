@@ -7,6 +7,7 @@ import math
 import klayout.db as db
 
 from . import tech
+from .cell import Cell
 from .cuts import spread
 from .errors import RoadbedError
 
@@ -101,6 +102,8 @@ def guard_ring(cell, kind, net="b", width=WIDTH):
     corner is made the port. The ring's rule goes into cell.rings, and
     cell.write() puts it next to the GDS.
     """
+    if not isinstance(cell, Cell):
+        raise RoadbedError(f"guard_ring surrounds a Cell, such as one that mirror() or pair() returns, not {cell!r}")
     if kind not in KINDS:
         raise RoadbedError(f"guard ring kind {kind!r} is not one of {', '.join(KINDS)}")
     least = tech.LICON + 2 * tech.LI_LICON_ENC_END

@@ -367,7 +367,7 @@ def check(gds_path, rules_path=None):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    return checkrun.main(argv, "ring check", check, RingCheckError, USAGE)
+    return checkrun.main(argv, "ring check", check, RingCheckError, USAGE, "rings")
 
 
 if __name__ == "__main__":

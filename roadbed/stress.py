@@ -595,7 +595,7 @@ def check(gds_path, rules_path=None):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    return checkrun.main(argv, "stress check", check, StressCheckError, USAGE)
+    return checkrun.main(argv, "stress check", check, StressCheckError, USAGE, "matched groups")
 
 
 if __name__ == "__main__":

@@ -73,8 +73,15 @@ def test_place_via_stack(tmp_path):
 def test_place_two_cells_one_name():
     parent = Cell("parent")
     parent.place(mos("nfet_01v8", 0.42, 0.15, name="unit"), 0, 0)
-    with pytest.raises(RoadbedError, match="unit"):
+    with pytest.raises(RoadbedError, match="unit; give one of them its own name="):
         parent.place(mos("nfet_01v8", 0.84, 0.15, name="unit"), 10, 0)
+
+
+def test_place_two_pairs_one_default_name():
+    parent = Cell("parent")
+    parent.place(pair("nfet_01v8_lvt", w=1, l=0.5, fingers=4), 0, 0)
+    with pytest.raises(RoadbedError, match=r"named pair_nfet_01v8_lvt_\w+; give one of them its own name="):
+        parent.place(pair("nfet_01v8_lvt", w=1, l=0.5, fingers=4, dummies=2), 0, 40)
 
 
 @pytest.mark.parametrize("direct_first", [True, False])

@@ -126,6 +126,14 @@ def test_refused_fingers(pattern, fingers, suggest):
         pair("nfet_01v8_lvt", w=1, l=0.5, fingers=fingers, pattern=pattern)
 
 
+def test_refused_fingers_sentence():
+    with pytest.raises(RoadbedError) as fault:
+        pair("nfet_01v8_lvt", w=1, l=0.5, fingers=3, pattern="ABBA")
+    assert str(fault.value) == ("fingers=3 cannot be shared by the 2 A units of 'ABBA', because every unit needs "
+                                "an even number of fingers to keep its drain between its gates; use a multiple "
+                                "of 4, such as fingers=4")
+
+
 @pytest.mark.parametrize("device, w, l", [("nokit", 1, 0.5), ("nfet_01v8_lvt", 1, 0.3)])
 def test_refused_device(device, w, l):
     with pytest.raises(RoadbedError):

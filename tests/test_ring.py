@@ -125,6 +125,12 @@ def test_ring_refuses_nmos_in_nwell():
         guard_ring(nmos(), "nwell_tap")
 
 
+@pytest.mark.parametrize("cell", [None, "pair_n"])
+def test_ring_refuses_what_is_no_cell(cell):
+    with pytest.raises(RoadbedError, match=f"surrounds a Cell.*not {cell!r}"):
+        guard_ring(cell, "psub_tap")
+
+
 def test_ring_refuses_empty_cell():
     with pytest.raises(RoadbedError, match="empty"):
         guard_ring(Cell("nothing"), "psub_tap")

@@ -185,11 +185,18 @@ def test_unreadable_gds(tmp_path):
 def test_command_line(tmp_path, capsys):
     good, bad = draw(tmp_path, "ring_closed"), draw(tmp_path, "ring_gap")
     assert main([str(good)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "ring check: 1 of 1 rings passed in 1 of 1 GDS"
     assert main([str(good), str(bad)]) == 1
-    assert main([str(tmp_path / "absent.gds")]) == 2
-    assert main([]) == 2
     lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 3 and "ring open" in lines[2]
+    assert len(lines) == 3 and "ring open" in lines[1]
+    assert lines[2] == "ring check: 1 of 2 rings passed in 2 of 2 GDS"
+    assert main([str(bad), str(good)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "ring check: 1 of 2 rings passed in 2 of 2 GDS"
+    assert main([str(good), str(tmp_path / "absent.gds")]) == 2
+    assert capsys.readouterr().out.splitlines()[-1] == ("ring check: 1 of 1 rings passed in 1 of 2 GDS; "
+                                                        "1 could not be checked")
+    assert main([]) == 2
+    assert capsys.readouterr().out == ""
 
     listing = tmp_path / "rings.list"
     listing.write_text(f"{good}\n{bad}\n")

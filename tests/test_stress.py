@@ -325,13 +325,20 @@ def test_command_line(tmp_path, capsys):
     lone = tmp_path / "lone.gds"
     shutil.copy(good, lone)
     assert main([str(good)]) == 0
+    assert capsys.readouterr().out.splitlines()[-1] == "stress check: 1 of 1 matched groups passed in 1 of 1 GDS"
     assert main([str(good), str(bad)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert len(lines) == 3 and ": FAIL, spread" in lines[1]
+    assert lines[2] == "stress check: 1 of 2 matched groups passed in 2 of 2 GDS"
+    assert main([str(bad), str(good)]) == 1
+    assert capsys.readouterr().out.splitlines()[-1] == "stress check: 1 of 2 matched groups passed in 2 of 2 GDS"
     assert main([str(lone)]) == 2
+    assert capsys.readouterr().out.splitlines() == [
+        "stress check: 0 of 0 matched groups passed in 0 of 1 GDS; 1 could not be checked"]
     assert main([str(tmp_path / "absent.gds")]) == 2
     assert main([]) == 2
     assert main(["--list"]) == 2
-    lines = capsys.readouterr().out.splitlines()
-    assert len(lines) == 3 and ": FAIL, spread" in lines[2]
+    assert "could not be checked" in capsys.readouterr().out
 
     listing = tmp_path / "stress.list"
     listing.write_text(f"{good}\n{bad}\n")
