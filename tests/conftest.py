@@ -2,6 +2,7 @@
 # conftest.py    Shared fixtures: GDS read back and kit lines
 # ============================================================================
 
+import os
 import sys
 from pathlib import Path
 
@@ -11,7 +12,28 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from roadbed import tech  # noqa: E402
+from roadbed import stress, tech  # noqa: E402
+from roadbed.sizing import spice  # noqa: E402
+
+KIT_FILES = (spice.LIBRARY, stress.KIT_MODELS)
+
+
+def kit_missing(environ):
+    """Why the kit's model files cannot be found, or None when they can."""
+    root = environ.get("PDK_ROOT")
+    if not root:
+        return "PDK_ROOT is not set; set it to the folder that holds the kit sky130A"
+    for name in KIT_FILES:
+        if not (Path(root) / name).is_file():
+            return f"the kit's model file {name} is missing under PDK_ROOT={root}; PDK_ROOT must hold sky130A"
+    return None
+
+
+# Most tests simulate or read the kit's cards, so the session stops at once without them
+def pytest_sessionstart(session):
+    reason = kit_missing(os.environ)
+    if reason:
+        pytest.exit(reason, returncode=3)
 
 
 def rects_gds(rects, gds, extra=()):
