@@ -1,4 +1,4 @@
-gm over id of one mirror_n and one mirror_p device at tt
+gm over id of one mirror_n, mirror_p and mirror_pr device at tt
 * ============================================================================
 * mirror_gmid.sp    gm/Id of the mirror devices for the mismatch estimate
 * ============================================================================
@@ -21,11 +21,20 @@ ip    dp   0    1u
 xp1   dp   dp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 xp2   dp   dp   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=4
 
+* mirror_pr reference: four 1/1 fingers at 1 uA from 1.08 V
+ir    dr   0    1u
+xr1   dr   dr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xr2   dr   dr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xr3   dr   dr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+xr4   dr   dr   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1 l=1
+
 .control
 op
 let gmid_n = @m.xn1.msky130_fd_pr__nfet_01v8[gm] / @m.xn1.msky130_fd_pr__nfet_01v8[id]
 let gmid_p = @m.xp1.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xp1.msky130_fd_pr__pfet_01v8_lvt[id]
+let gmid_pr = @m.xr1.msky130_fd_pr__pfet_01v8_lvt[gm] / @m.xr1.msky130_fd_pr__pfet_01v8_lvt[id]
 print gmid_n
 print gmid_p
+print gmid_pr
 .endc
 .end
