@@ -112,7 +112,10 @@ most serious first, with the state of their cover in this repository.
      - serious
      - The locked list names checks of unbuilt blocks only and is narrowed
        after each block's first whole run.
-     - Built for prims. Every signoff run holds the lock check, and the
+     - Built for prims. The lock check runs in every signoff run made
+       from a checkout with ../shared beside it, as in .ci/run on a clean
+       clone. Without ../shared it reads LOCK N/A and compares nothing, so
+       a run there can end SIGNOFF PASS without the locked limits. The
        rows mirror_copy, mirror_p_copy and pair_offset are not on the
        pending list, so a miss ends prims in SIGNOFF FAIL and fails
        .ci/run. ``prims:spec:pair_offset*`` was dropped once pair_n was
