@@ -533,36 +533,44 @@ ga and -250 uV with it on gb, within 1 uV.
 15. Mismatch
 ------------
 
-The mirror benches also print the signed copy deviation, and the pair bench
-the signed offset. Three stretch rows of signoff/prims.toml take their
+The mirror benches also print the signed copy deviation, and the pair benches
+the signed offset. Five stretch rows of signoff/prims.toml take their
 standard deviation over 40 mismatch samples at tt, 1.08 V, with signoff's
-fixed seeds. The figures of the same run are listed below, beside a hand
-estimate. The estimate takes the kit's threshold mismatch coefficient alone
-(sw_mm_vth0: 3.356 mV um for nfet_01v8, 5.456 mV um for nfet_01v8_lvt and
-10.89 mV um for pfet_01v8_lvt, over the root of each finger's area) and
-combines the fingers of each device. For the mirrors it multiplies the
-threshold difference by gm/Id of one device, which comes from an operating
-point of the schematic devices (``ngspice -b mirror_gmid.sp`` in studies/).
-For the pair the threshold difference is the offset itself.
+fixed seeds. ``make mc-long RUNS=400`` takes the same figures over 400
+samples with seed 11, which the sign-off does not use. Both runs are
+listed below, beside a hand estimate. The estimate takes the kit's
+threshold mismatch coefficient alone (sw_mm_vth0: 3.356 mV um for
+nfet_01v8, 5.456 mV um for nfet_01v8_lvt and 10.89 mV um for
+pfet_01v8_lvt, over the root of each finger's area) and combines the
+fingers of each device. For the mirrors it multiplies the threshold
+difference by gm/Id of one device, which comes from an operating point of
+the schematic devices (``ngspice -b mirror_gmid.sp`` in studies/). For the
+pairs the threshold difference is the offset itself.
 
-===================  ============  ===========  ================  ============
-Row                  Sigma, 40     gm/Id (1/V)  Sigma of VT       Hand
-                     samples                    difference (mV)   estimate
-===================  ============  ===========  ================  ============
-mirror_copy_sigma    2.18 %        17.1         1.19              2.03 %
-mirror_p_copy_sigma  1.94 %        6.49         4.71              3.06 %
-pair_offset_sigma    1675 uV       not used     1.93              1929 uV
-===================  ============  ===========  ================  ============
+======================  ==========  ===========  ===========  ================  ==========
+Row                     Sigma, 40   Sigma, 400   gm/Id (1/V)  Sigma of VT       Hand
+                        samples     samples                   difference (mV)   estimate
+======================  ==========  ===========  ===========  ================  ==========
+mirror_copy_sigma       2.18 %      2.21 %       17.1         1.19              2.03 %
+mirror_p_copy_sigma     1.94 %      2.44 %       6.49         4.71              3.06 %
+mirror_pr_copy_sigma    7.59 %      8.51 %       12.8         7.70              9.88 %
+pair_offset_sigma       1675 uV     1870 uV      not used     1.93              1929 uV
+pair_rows_offset_sigma  2615 uV     2695 uV      not used     2.73              2728 uV
+======================  ==========  ===========  ===========  ================  ==========
 
-The estimate leaves out the kit's other mismatch terms, and a standard
-deviation from 40 samples has a spread of about 11 %, so agreement within
-about 20 % is all that is expected. The dummies added to every island
-changed the order of the random draws, so the samples differ from the
-first release's. mirror_p_copy_sigma lies 37 % under its estimate. A run of
-200 samples with another seed (``signoff sim signoff/prims.toml mirror_p
---samples 200 --seed 11``) gave 2.53 %, 17 % under it, so the 40-sample
-figure is a low draw. Every figure lies under its stretch bound (3 % and
-3000 uV), which gates nothing.
+The 40-sample column comes from ``signoff run signoff/prims.toml`` in
+.ci/run on a clean clone of commit ed052a2, and the 400-sample column from
+``make mc-long RUNS=400`` on another clean clone of the same commit. The
+estimate leaves out the kit's other mismatch terms, and a standard
+deviation from 40 samples has a spread of about 11 % (about 3.5 % from
+400), so agreement within about 20 % is all that is expected. The two
+pfet_01v8_lvt mirrors lie under their estimates in both runs, mirror_p by
+20 % and mirror_pr by 14 % over 400 samples. Over 400 samples mirror_n
+lies 9 % over its estimate and the two pairs within 3 % of theirs.
+mirror_pr and pair_nr use fingers of 1 um2, against 4 um2 in mirror_p and
+pair_n, so their stretch bounds (12 % and 3500 uV) are set about 1.2 times
+over their estimates. The bounds of the other rows are 3 % and 3000 uV.
+Every figure lies under its bound, which gates nothing.
 
 16. Planted faults
 ------------------
