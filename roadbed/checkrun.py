@@ -67,9 +67,10 @@ def main(argv, title, check, error, usage, noun):
             continue
         for result in results:
             print(result.message)
+        ok = sum(result.ok for result in results)
         judged += len(results)
-        passed += sum(result.ok for result in results)
-        if not all(result.ok for result in results):
+        passed += ok
+        if ok < len(results):
             status = max(status, 1)
 
     summary = f"{title}: {passed} of {judged} {noun} passed in {len(paths) - unread} of {len(paths)} GDS"
