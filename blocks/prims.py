@@ -16,7 +16,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from roadbed import Cell, guard_ring, mirror, mos, pair, place_stack, via_stack  # noqa: E402
+from roadbed import Cell, guard_ring, mirror, mos, pair, place_stack, source_array, via_stack  # noqa: E402
 
 STACK_GAP = 0.30       # m3.2 and m4.2 between stacks on neighbouring rails
 GROUP_GAP = 4.0        # between the lines and columns of the abutment cell
@@ -76,6 +76,18 @@ def pair_nr():
 def mirror_pr():
     """A 1:1 pfet_01v8_lvt mirror inside an n-well ring."""
     cell = mirror("pfet_01v8_lvt", w=1, l=1, ratio=(1, 1), fingers=4, dummies=True, name="mirror_pr")
+    return guard_ring(cell, "nwell_tap")
+
+
+def array_p():
+    """The DAC's unit sources at the sized unit, 3 unary and 3 binary bits, inside an n-well ring."""
+    cell = source_array("pfet_01v8_lvt", w=4, l=12, bits=(3, 3), centroid=True, name="array_p")
+    return guard_ring(cell, "nwell_tap")
+
+
+def array_s():
+    """A small array of 2 unary and 1 binary bit at the DAC's smallest unit width, inside an n-well ring."""
+    cell = source_array("pfet_01v8_lvt", w=0.84, l=1, bits=(2, 1), centroid=True, name="array_s")
     return guard_ring(cell, "nwell_tap")
 
 
@@ -173,7 +185,8 @@ def abut():
 
 def main(build):
     build = Path(build)
-    cells = [mirror_n(), mirror_p(), mirror_multi(), mirror_pr(), pair_n(), pair_nr()] + devices() + [abut()]
+    cells = [mirror_n(), mirror_p(), mirror_multi(), mirror_pr(), pair_n(), pair_nr(), array_p(), array_s()]
+    cells += devices() + [abut()]
     written, ringed, matched = [], [], []
     for cell in cells:
         gds = cell.write(build / f"{cell.name}.gds")

@@ -17,8 +17,10 @@ a met1 strap run below it. Every cell carries its own tap row, a p-tap for
 NMOS and an n-tap in the same n-well for PMOS. Matched devices are built from
 units that each stand on a diffusion island of their own, with the same
 dummy gates at both ends, so every matched finger sees the same diffusion
-lengths. Each finger is written as one kit device line with its sa and sb,
-and with no nf= and no m=.
+lengths. The units of the source array are single fingers on islands of
+their own, set in a grid inside a ring of dummy units. Each finger is
+written as one kit device line with its sa and sb, and with no nf= and no
+m=.
 
 Every cell carries a boundary (prBoundary) at which it can be abutted to any
 other cell. A guard ring can be drawn around any cell. The ring rule and the
@@ -68,7 +70,7 @@ mirror, nets)                  subcircuit with its boundary's lower-left
                                corner at (x, y), mirrored left to right or
                                not; nets maps its ports to nets of the parent
 cell.bbox                      box of the drawn shapes in um
-cell.boundary                  the boundary box in um (section 9)
+cell.boundary                  the boundary box in um (section 10)
 cell.match(kind, model, w, l,  records a matched group for the stress check:
 devices)                       device name to the gate boxes of its fingers
 cell.rings, cell.stress        ring rules and matched groups of the cell and
@@ -208,7 +210,97 @@ b       met1    bulk, the tap strap, the dummy gates and any guard ring
 Each drain rail has the source rail on one side and no met2 on the other, so
 A and B see the same neighbours, and no drain rail runs beside a gate rail.
 
-8. guard_ring
+8. source_array
+---------------
+
+``source_array(unit, w, l, bits=(3, 3), centroid=True)`` draws the unit
+current sources of a segmented current-steering DAC. For bits = (m, b) it
+holds 2^m - 1 unary segments u1, u2, ... of 2^b units each and the binary
+segments b(b-1) down to b0 of 2^(b-1) down to one unit. Every unit is one
+finger of the device ``unit`` at w and l, on a diffusion island of its own
+with its source column on the left and its drain column on the right. Every
+finger of the array therefore has sa = sb = 0.29 um, whether it stands at
+the edge or at the centre. The units and one spare fill an inner grid of
+2^n sites for n = m + b, R = 2^floor(n/2) rows by C = 2^ceil(n/2) columns,
+and one ring of dummy units surrounds it. The user's call
+``source_array(unit='pfet_01v8_lvt', w=2, l=2, bits=(3, 3), centroid=True)``
+gives 63 units and the spare on 8 by 8 sites, 10 by 10 with the ring, and
+bits (2, 1) gives 4 by 6 sites.
+
+With centroid=True every unary segment and every binary segment of two or
+more units lies on pairs of sites that are point-symmetric about the centre,
+site (i, j) with site (R-1-i, C-1-j), so its centroid is at the centre and
+linear gradients cancel. b0 and the spare take the two sites of the central
+pair on the anti-diagonal, so b0 lies half a site pitch from the centre in x
+and in y. Every segment is spread over the rows and columns as evenly as its
+unit count allows. For bits (3, 3) the unary segment of site (i, j) follows
+i XOR j, so every inner row and every inner column holds one unit of each
+unary segment, and the anti-diagonal holds b2, b1, b0 and the spare. The
+inner grid of the user's call is shown below, top row first.
+
+::
+
+    u1    u2    u3    u4    u5    u6    u7    b2
+    u2    u1    u4    u3    u6    u5    b2    u7
+    u3    u4    u1    u2    u7    b1    u5    u6
+    u4    u3    u2    u1    b0    u7    u6    u5
+    u5    u6    u7    spare u1    u2    u3    u4
+    u6    u5    b1    u7    u2    u1    u4    u3
+    u7    b2    u5    u6    u3    u4    u1    u2
+    b2    u7    u6    u5    u4    u3    u2    u1
+
+Other bit counts use the same construction. The unary segments are the
+classes of a linear map over the bits of i and j that pairs each row bit
+with a column bit, and the class through the central pair is split into the
+binary segments by nested symmetric sets. With centroid=False the inner
+sites are filled row by row in segment order, u1 first and the spare last.
+cell.sites holds the inner grid as rows of segment names, with ``spare``,
+and cell.centroids each segment's centroid in site pitches from the centre,
+x to the right and y up.
+
+Each site row is a child cell, and every row has the same geometry, so the
+grid has one pitch in x and one in y. Below each row run met2 rails 0.4 um
+tall, from the top: s, one rail a unary segment, and as many slots as the
+most binary segments that a row holds (one for bits (3, 3)). A rail whose
+segment has no unit in the row, an unused slot and every rail of the two
+ring rows are more s rails. Every source and drain strip runs down to the
+lowest rail and joins the rail of its own net through one via, and every
+rail has the same length. For bits (3, 3) every drain net thus has one rail
+a unit. At the right end of the rows, the rails of each segment and of s
+join a vertical met3 bus through met2 to met3 via stacks. Each row's gate
+line over its active units is carried up to met3 over the left dummy column
+and joined there to the g bus, so no gate-tied metal runs beside a drain
+rail. The dummy units have both diffusions on s and their gates on the bulk
+through poly pads tied to the tap row. The rows' tap straps are joined at
+their left ends by a vertical met1 strip, which is the b port, and
+guard_ring bridges it to the left side of its ring. For a PMOS unit one
+n-well covers every row. The active units are recorded as one matched group
+of kind array, one device a segment, for the stress check.
+
+The ports are listed below in the order of the subcircuit.
+
+==================  ======  ==================================================
+Port                Layer   Net
+==================  ======  ==================================================
+u1 to u(2^m - 1)    met3    drain of each unary segment, a bus at the right
+b(b-1) to b0        met3    drain of each binary segment, a bus at the right
+g                   met3    gates of all active units, a bus over the left
+                            dummy column
+s                   met3    sources and the dummies' diffusions, the last
+                            bus at the right
+b                   met1    bulk, the strip at the tap straps' left ends, the
+                            dummy gates and any guard ring
+==================  ======  ==================================================
+
+A call is refused, with an error that names the value, when bits is not a
+pair of counts, when a count is negative, not an integer or a bool, when
+both counts are 0, when they add up to more than 8, when the unit is not an
+allowed device or its L is under the device's floor, and when centroid=True
+is asked for bits (m, 0) with m of 2 or more. The single-unit unary segments
+of such a call cannot all be centred, so no order is made, and the error
+points to bits (m - 1, 1), which holds the same number of units.
+
+9. guard_ring
 -------------
 
 ``guard_ring(cell, kind, net='b')`` draws a closed ring around everything in
@@ -245,8 +337,8 @@ NAME.ring.json beside the GDS. A rule keeps the coordinates and the name of
 the cell that carries the ring, so it stays valid when that cell is placed
 in another.
 
-9. Layout rules
----------------
+10. Layout rules
+----------------
 
 The primitives keep the layout rules of roadbed architecture, section 2.5.
 How each is kept is listed below.
@@ -262,16 +354,20 @@ How each is kept is listed below.
        same dummy gates at both ends, so every finger of a matched device has
        the same pair of sa and sb whatever its place in the row. Each finger's
        sa and sb, from its gate edges to the ends of its island, are written
-       on its device line. The stress check (section 10) holds every matched
-       group to its limit.
+       on its device line. The source array's units are one finger an island
+       with no dummy gate on it, so every unit has sa = sb = 0.29 um. The
+       stress check (section 11) holds every matched group to its limit.
    * - Centred orders only
-     - mirror() refuses a ratio for which no centred order is found, and
-       pair() a pattern whose A and B centroids differ (sections 6 and 7).
+     - mirror() refuses a ratio for which no centred order is found,
+       pair() a pattern whose A and B centroids differ, and source_array()
+       bit counts whose segments of two or more units it cannot centre
+       (sections 6, 7 and 8). b0 and the spare are exempt.
    * - Tap strap
      - The tap row lies lowest in the cell, under a met1 strap over the
        whole length of its li, with mcon at a fixed pitch of 0.36 um (ct.1
        plus ct.2) between 0.06 um end margins. The b port is the whole
-       strap. Dummy gate pads reach the tap on li.
+       strap, or in the rows of a source array the met1 strip that joins
+       the straps' left ends. Dummy gate pads reach the tap on li.
    * - Boundary
      - Every cell written or placed carries a prBoundary box (GDS 235/4).
        Each drawn layer lies at least half its governing spacing inside it,
@@ -282,6 +378,8 @@ How each is kept is listed below.
      - In a mirror, the source rail lies between the gate-tied reference
        rail and the outputs, and every output rail has a source rail on both
        sides. In a pair, each drain rail has the source rail on one side.
+       The source array has no gate rail, because its gate lines reach the
+       g bus in met3 over the left dummy column.
    * - Same bytes
      - GDS is written without timestamps.
 
@@ -313,9 +411,9 @@ along a walk through every ordered pair of kinds, each kind also followed by
 itself. The walk is laid once in lines, each cell beside the next, and once
 in columns, each cell above the next, and every kind stands once beside its
 own mirror image. The n-type cells share the substrate net vsub. The cell
-holds 192 placements and is clean in drc and lvs (section 12).
+holds 192 placements and is clean in drc and lvs (section 13).
 
-10. Stress check
+11. Stress check
 ----------------
 
 A layout whose matched fingers see unequal diffusion stress passes DRC, LVS
@@ -323,9 +421,10 @@ and every extracted bench, because Magic's extraction writes no sa and sb.
 ``make stress NAME=...`` runs ``python -m roadbed.stress`` on every GDS
 listed in build/NAME.stress, each with its NAME.stress.json beside it, which
 cell.match() filled with every matched group: the reference and outputs of
-a mirror, A and B of a pair. For every finger the check finds the gate of
-poly over diffusion at the recorded box, in the named cell flattened, and
-measures sa and sb along the channel to the ends of that diffusion. It reads
+a mirror, A and B of a pair, the segments of a source array. For every
+finger the check finds the gate of poly over diffusion at the recorded box,
+in the named cell flattened, and measures sa and sb along the channel to the
+ends of that diffusion. It reads
 the kit's length-of-diffusion coefficients from the model card that ngspice
 selects for the finger's w and l (models_fet.spice of the combined library)
 and applies the BSIM4 4.5 stress equations: the mobility factor from ku0 and
@@ -371,13 +470,13 @@ D A B B A D pair of nfet_01v8_lvt 4/1 on a shared diffusion. The check's
 threshold part is taken at the gm/Id of one finger at the bench's operating
 point. The figures are listed below.
 
-==============================  ==========  ===========  =============  ==========
-Layout                          Bench       gm/Id (1/V)  Threshold      Whole
-                                                         part           check
-==============================  ==========  ===========  =============  ==========
-first mirror_n, copy error      +1.487 %    17.09        +1.438 %       2.44 %
-shared D A B B A D pair, offset +1209 uV    23.74        +1217 uV       2127 uV
-==============================  ==========  ===========  =============  ==========
+================================  ==========  ===========  =============  ==========
+Layout                            Bench       gm/Id (1/V)  Threshold      Whole
+                                                           part           check
+================================  ==========  ===========  =============  ==========
+first mirror_n, copy error        +1.487 %    17.09        +1.438 %       2.44 %
+shared D A B B A D pair, offset   +1209 uV    23.74        +1217 uV       2127 uV
+================================  ==========  ===========  =============  ==========
 
 The whole check takes the worse end of the gm/Id range with the mobility
 factor, and both layouts fail it. The same benches with the sa and sb of the
@@ -385,7 +484,7 @@ repaired cells (tests/test_stress_bench.py) move the copy error of mirror_n,
 mirror_p and mirror_pr by under 1e-9 % and the offset of pair_n and pair_nr
 by under 1 uV, against the same netlists with sa and sb taken out.
 
-``make stress NAME=prims`` on the build of section 12 passed every matched
+``make stress NAME=prims`` on the build of section 13 passed every matched
 group with a spread of 0 % and an offset of 0 uV. The stress shift of each
 group's devices, common to all of them, is listed below at gm/Id 5 1/V.
 
@@ -398,11 +497,17 @@ mirror_multi  mirror    nfet_01v8_lvt 0.42 / 0.35   -1.55 %
 mirror_pr     mirror    pfet_01v8_lvt 1 / 1         +1.73 %
 pair_n        pair      nfet_01v8_lvt 4 / 1         -1.03 %
 pair_nr       pair      nfet_01v8_lvt 2 / 0.5       -1.36 %
+array_p       array     pfet_01v8_lvt 4 / 12        +1.27 %
+array_s       array     pfet_01v8_lvt 0.84 / 1      +19.91 %
 ============  ========  ==========================  ============
 
 The four tiles of the abutment cell with matched groups pass as well.
+array_p and array_s were checked on the build of the later run of
+section 13, with a spread of 0 %. Their units sit on islands only 0.29 um
+long on each side of the gate, so their common shift is larger, and at
+gm/Id 25 1/V it is +4.12 % for array_p and +55.96 % for array_s.
 
-11. Ring check
+12. Ring check
 --------------
 
 A ring that is opened or removed changes neither the netlist nor the
@@ -433,26 +538,28 @@ side or corner of the enclosed box and a point in the cell's um. The place
 is found from the pieces beside each side and in each corner and is only a
 guide. The verdict does not depend on it.
 
-12. Signed-off cells
+13. Signed-off cells
 --------------------
 
 The cells of signoff/prims.toml are listed below. Each is drawn by
 blocks/prims.py.
 
-============  ===============  ============  =========  ===================================
-Cell          Device           W/L (um)      Fingers    Shape
-============  ===============  ============  =========  ===================================
-mirror_n      nfet_01v8        2 / 2         4 + 4      1:1, the tail mirror's shape
-mirror_p      pfet_01v8_lvt    1 / 4         2 + 4      1:2, ports on met4
-mirror_multi  nfet_01v8_lvt    0.42 / 0.35   8 + 4 + 12 2:1:3, two dummies an island end
-mirror_pr     pfet_01v8_lvt    1 / 1         4 + 4      1:1, inside an nwell_tap ring
-pair_n        nfet_01v8_lvt    4 / 1         4 + 4      ABBA, inside a psub_tap ring
-pair_nr       nfet_01v8_lvt    2 / 0.5       8 + 8      ABBA over BAAB
-mos_nlvt      nfet_01v8_lvt    4 / 1         2          one transistor
-mos_plvt      pfet_01v8_lvt    1 / 0.35      3          one transistor
-mos_n         nfet_01v8        0.42 / 0.15   1          one transistor
-abut          all three        small         various    the abutment cell of section 9
-============  ===============  ============  =========  ===================================
+============  ===============  ============  ===========  =====================================
+Cell          Device           W/L (um)      Fingers      Shape
+============  ===============  ============  ===========  =====================================
+mirror_n      nfet_01v8        2 / 2         4 + 4        1:1, the tail mirror's shape
+mirror_p      pfet_01v8_lvt    1 / 4         2 + 4        1:2, ports on met4
+mirror_multi  nfet_01v8_lvt    0.42 / 0.35   8 + 4 + 12   2:1:3, two dummies an island end
+mirror_pr     pfet_01v8_lvt    1 / 1         4 + 4        1:1, inside an nwell_tap ring
+pair_n        nfet_01v8_lvt    4 / 1         4 + 4        ABBA, inside a psub_tap ring
+pair_nr       nfet_01v8_lvt    2 / 0.5       8 + 8        ABBA over BAAB
+array_p       pfet_01v8_lvt    4 / 12        63 + 37      bits (3, 3), inside an nwell_tap ring
+array_s       pfet_01v8_lvt    0.84 / 1      7 + 17       bits (2, 1), inside an nwell_tap ring
+mos_nlvt      nfet_01v8_lvt    4 / 1         2            one transistor
+mos_plvt      pfet_01v8_lvt    1 / 0.35      3            one transistor
+mos_n         nfet_01v8        0.42 / 0.15   1            one transistor
+abut          all three        small         various      the abutment cell of section 10
+============  ===============  ============  ===========  =====================================
 
 pair_n is the transconductor's input pair as the user types it. The run that
 gave every figure below is ``signoff run signoff/prims.toml`` (signoff 1.6c)
@@ -464,6 +571,17 @@ capacitance of each cell are listed below. The units on islands of their own
 with dummies at both ends make the rows longer than in the first release
 (mirror_n was 121.72 um2).
 
+array_p and array_s were added later. array_p is the DAC's unit source
+array at the unit size of the sizing study (4 / 12), and array_s a small
+array at the smallest unit width of the DAC. The fingers in the table are the
+active units and the dummy units, ring and spare. Their figures come from
+``signoff run signoff/prims.toml`` (signoff 1.6c) on the working tree of
+22 December 2026, which ended SIGNOFF PASS with both cells clean in drc, lvs
+and pex. For every other cell it gave the areas and wiring capacitances
+listed here, the same worst value and range of every row of sections 14
+and 15, and the 40-sample figures of section 16. ``make ringcheck
+NAME=prims`` and ``make stress NAME=prims`` passed on the same build.
+
 ============  ===========  =================
 Cell          Area (um2)   Wiring (fF)
 ============  ===========  =================
@@ -473,13 +591,15 @@ mirror_multi  280.50       89.41
 mirror_pr     217.09       51.78
 pair_n        269.63       31.47
 pair_nr       274.23       52.49
+array_p       16770        4014
+array_s       533.25       118.94
 mos_nlvt      32.81        4.13
 mos_plvt      22.68        4.55
 mos_n         8.70         1.08
 abut          33295        2135
 ============  ===========  =================
 
-13. Copy error
+14. Copy error
 --------------
 
 The mirror benches (benches/mirror.sp, mirror_p.sp and mirror_pr.sp) feed
@@ -505,7 +625,7 @@ to no output, and the extracted wiring of the two devices is closer to
 alike. On the schematic netlists the benches give under 1e-9 % at tt, with
 or without sa and sb, so the figures above come from the extracted wiring.
 
-14. Input offset
+15. Input offset
 ----------------
 
 The pair benches (benches/pair.sp for pair_n, pair_rows.sp for pair_nr) hold
@@ -530,7 +650,7 @@ runs it in ngspice on the schematic of pair_n at tt with a 250 uV source in
 series with one gate inside the pair. It reads +250 uV with the source on
 ga and -250 uV with it on gb, within 1 uV.
 
-15. Mismatch
+16. Mismatch
 ------------
 
 The mirror benches also print the signed copy deviation, and the pair benches
@@ -572,7 +692,7 @@ pair_n, so their stretch bounds (12 % and 3500 uV) are set about 1.2 times
 over their estimates. The bounds of the other rows are 3 % and 3000 uV.
 Every figure lies under its bound, which gates nothing.
 
-16. Planted faults
+17. Planted faults
 ------------------
 
 The faults below are planted by signoff in a copy of the project and must
@@ -597,7 +717,7 @@ ring still reaches the substrate on three sides. A dropped dummy leaves a
 correct drawing and netlist. A boundary too close to the n-well is clean in
 every cell alone and fails only where two cells with n-well abut.
 
-17. Limits of this release
+18. Limits of this release
 --------------------------
 
 The stress check holds only what the kit's models describe through sa and
@@ -609,10 +729,18 @@ device's bias, and leaves out the saturation velocity term (kvsat), which is
 about 2e-4 of current here.
 
 The benches cannot show the mobility part of the stress effect, because
-ngspice 45 drops it for these cards (section 10), so the stress check alone
+ngspice 45 drops it for these cards (section 11), so the stress check alone
 stands for it.
 
 Units on islands of their own with dummies at both ends make a mirror about
 twice as long as on one shared diffusion (mirror_n: 236.98 against
 121.72 um2). The dummy gates keep the device's L, so that the poly pitch
 beside every active gate is the same.
+
+The source array spends most of its height on wiring. In array_p a site
+row is 11.565 um high for a 4 um finger, because each row carries nine
+rails of 0.4 um below it, and the 100 sites cover 16770 um2 with the ring.
+Every rail runs the full width of the array, so array_p holds 4014 fF of
+wiring. The units' short islands give them a common stress shift (section
+11), which a replica or reference drawn with other diffusion lengths would
+not share.

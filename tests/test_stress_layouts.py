@@ -67,9 +67,9 @@ def test_prims_groups_pass(tmp_path):
     """Every matched group of the prims build passes."""
     prims().main(tmp_path)
     listed = (tmp_path / "prims.stress").read_text().split()
-    assert len(listed) == 7
+    assert len(listed) == 9
     results = [result for path in listed for result in stress.check(path)]
-    assert len(results) == 10 and all(result.ok for result in results), [r.message for r in results if not r.ok]
+    assert len(results) == 12 and all(result.ok for result in results), [r.message for r in results if not r.ok]
 
 
 def test_dummy_dropped_fails(tmp_path):

@@ -13,13 +13,14 @@ section III.A.
 
 The primitives that exist now are the MOS finger row (nfet_01v8_lvt,
 pfet_01v8_lvt and nfet_01v8, with their own taps), `via_stack`, `mirror`, the
-common-centroid `pair` and `guard_ring`. Matched devices stand on diffusion
-islands of their own, every tap row is strapped in met1, and every cell
-carries a boundary at which it can be abutted to any other. A guard ring
-writes its ring rule next to the GDS, and the project's ring check holds the
-drawn ring to it. Every mirror and pair writes its matched groups next to the
-GDS too, and the project's stress check holds their diffusion stress to the
-limits of roadbed architecture, section 2.5.
+common-centroid `pair`, the segmented current-source array `source_array` and
+`guard_ring`. Matched devices stand on diffusion islands of their own, every
+tap row is strapped in met1, and every cell carries a boundary at which it
+can be abutted to any other. A guard ring writes its ring rule next to the
+GDS, and the project's ring check holds the drawn ring to it. Every mirror,
+pair and source array writes its matched groups next to the GDS too, and
+the project's stress check holds their diffusion stress to the limits of
+roadbed architecture, section 2.5.
 Their datasheet, roadbed primitives, is in doc/prims.rst, and the findings of
 the design reviews and how each is covered are in doc/design_review.rst.
 
