@@ -14,6 +14,11 @@ BUILD     := build
 CONFIG  = signoff/$(NAME).toml
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG))
 
+# The Monte Carlo of a DAC runs its static bench alone, and ends with the
+# yield summary of its samples
+MC_BENCHES = $(or $(filter static,$(BENCHES)),$(BENCHES))
+MC_FOLDER  = $(BUILD)/signoff/$(NAME).sim.$(subst $(eval) ,+,$(MC_BENCHES))/spec/static
+
 # ----------------------------------------------------------------------------
 # Configurations and blocks
 # ----------------------------------------------------------------------------
@@ -28,8 +33,10 @@ known       = $(and $(filter 1,$(words $(NAME))),$(filter $(NAME),$(CONFIGS)))
 pending_row = $(or $(shell grep -m 1 -E '^layout:$(1)[[:space:]]' signoff/pending | tr -s ' '),no layout:$(1) row on signoff/pending)
 no_config   = NAME=$(NAME) is not a configuration in signoff/; the names are $(CONFIGS)
 no_block    = $(NAME) has no generator yet (blocks/$(NAME).py); pending: $(call pending_row,$(NAME))
+no_layout   = $(NAME) has no layout to sign off yet (layout = "" in $(CONFIG)); pending: $(call pending_row,$(NAME))
+unsigned    = $(shell grep -qE '^layout *= *""' $(CONFIG) 2>/dev/null && echo yes)
 
-.PHONY: help name block layout ringcheck stress sizing drc lvs pex bench mc mc-long signoff test
+.PHONY: help name block drawn layout ringcheck stress sizing drc lvs pex bench mc mc-long signoff test
 
 # ----------------------------------------------------------------------------
 # Help
@@ -62,6 +69,11 @@ name:
 block: name
 	@$(if $(wildcard blocks/$(NAME).py),:,$(error $(no_block)))
 
+# A block whose cells are placed but not wired has a schematic to simulate and
+# no layout to check
+drawn: block
+	@$(if $(unsigned),$(error $(no_layout)),:)
+
 layout: block
 	$(PYTHON) blocks/$(NAME).py $(BUILD)
 	$(PYTHON) -m roadbed.netcheck $$(cat $(BUILD)/$(NAME).list)
@@ -86,14 +98,15 @@ sizing:
 # Sign-off
 # ----------------------------------------------------------------------------
 
-drc lvs pex: layout
+drc lvs pex: drawn layout
 	signoff run $(CONFIG) --only $@
 
 bench: layout
 	signoff sim $(CONFIG) $(BENCHES) --corner $(CORNER) --at vdd=$(VDD)
 
 mc: layout
-	signoff sim $(CONFIG) $(BENCHES) --samples $(RUNS) --seed $(SEED) --at vdd=$(VDD)
+	signoff sim $(CONFIG) $(MC_BENCHES) --samples $(RUNS) --seed $(SEED) --at vdd=$(VDD)
+	$(if $(filter static,$(MC_BENCHES)),$(PYTHON) -m roadbed.yieldsum $(MC_FOLDER) --samples $(RUNS))
 
 # An unbuilt block is still judged, so that its run lists what is pending
 signoff: name

@@ -87,3 +87,36 @@ def test_missing_pending_row(tmp_path):
     done = make("layout", "NAME=solo", folder=tmp_path)
     assert done.returncode != 0
     assert "pending: no layout:solo row on signoff/pending" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Blocks with a schematic and no layout to sign off
+# ----------------------------------------------------------------------------
+
+UNSIGNED = [name for name in CONFIGS if name not in UNBUILT
+            and re.search(r'^layout *= *""', (ROOT / "signoff" / f"{name}.toml").read_text(), re.M)]
+
+
+@pytest.mark.parametrize("target", ["drc", "lvs", "pex"])
+def test_unsigned_layout(target):
+    assert UNSIGNED, "every built block has a layout; this test needs one that is only a schematic"
+    name = UNSIGNED[0]
+    done = make(target, f"NAME={name}")
+    assert done.returncode != 0 and done.stdout == ""
+    lines = done.stderr.splitlines()
+    assert len(lines) == 1
+    assert (f'{name} has no layout to sign off yet (layout = "" in signoff/{name}.toml); '
+            f"pending: layout:{name} {pending_reason(name)}") in lines[0]
+
+
+def test_mc_ends_with_the_yield_summary():
+    done = make("-n", "mc", "NAME=dac6", "RUNS=40", "SEED=7")
+    commands = done.stdout.splitlines()
+    assert commands[-2] == "signoff sim signoff/dac6.toml static --samples 40 --seed 7 --at vdd=1.08"
+    assert commands[-1].endswith("-m roadbed.yieldsum build/signoff/dac6.sim.static/spec/static --samples 40")
+
+
+def test_mc_of_prims_has_no_yield_summary():
+    done = make("-n", "mc", "NAME=prims")
+    assert done.stdout.splitlines()[-1].startswith("signoff sim signoff/prims.toml mirror ")
+    assert "yieldsum" not in done.stdout
