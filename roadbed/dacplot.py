@@ -7,7 +7,8 @@ FOLDER is the static bench folder of a mismatch run, such as
 build/signoff/dac6.sim.static/spec/static. Its tt folder (tt or tt_vdd_V)
 and every sample folder (*_sample_SEED) hold linearity.dat, written by the
 static bench's post. The plot shows tt and the worst sample, the one whose
-DNL or INL comes nearest its limit, or furthest past it.
+DNL or INL comes nearest its limit, or furthest past it. It also prints the
+sigma of the DNL at the major carries (codes 8, 16, ... 56) over the samples.
 """
 
 import argparse
@@ -67,6 +68,15 @@ def worst(runs, dnl_limit, inl_limit):
     return max(names, key=lambda name: (score(runs[name], dnl_limit, inl_limit), -names.index(name)))
 
 
+def carry_sigma(runs, step=8):
+    """Sample standard deviation of the DNL at the major carries (codes step, 2 step, ...) of every run, and their count."""
+    values = [data["dnl"][code] for data in runs.values() for code in range(step, len(data["dnl"]), step)]
+    if len(values) < 2:
+        raise PlotError(f"{len(values)} carry codes found; the spread needs at least 2")
+    mean = sum(values) / len(values)
+    return math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1)), len(values)
+
+
 def folders(folder):
     """The tt run folder and the sample folders of a static bench folder."""
     folder = Path(folder)
@@ -87,10 +97,11 @@ def folders(folder):
 # ----------------------------------------------------------------------------
 
 def plot(folder, output, dnl_limit, inl_limit):
-    """Writes the PNG and returns the name of the worst sample."""
+    """Writes the PNG; returns the name of the worst sample and the carry DNL sigma with its count."""
     typical, samples = folders(folder)
     runs = {path.name: read_linearity(path / "linearity.dat") for path in samples}
     chosen = worst(runs, dnl_limit, inl_limit)
+    carries = carry_sigma(runs)
     shown = {f"tt, no mismatch": read_linearity(typical / "linearity.dat"),
              f"worst of {len(runs)} samples ({chosen.rsplit('_', 1)[1]})": runs[chosen]}
 
@@ -114,7 +125,7 @@ def plot(folder, output, dnl_limit, inl_limit):
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90, metadata={"Software": None})
     pyplot.close(figure)
-    return chosen
+    return chosen, carries
 
 
 def main(argv):
@@ -128,11 +139,12 @@ def main(argv):
         print("dacplot: the limits must be positive", file=sys.stderr)
         return 1
     try:
-        chosen = plot(args.folder, args.output, args.dnl_limit, args.inl_limit)
+        chosen, (sigma, count) = plot(args.folder, args.output, args.dnl_limit, args.inl_limit)
     except RoadbedError as fault:
         print(f"dacplot: {fault}", file=sys.stderr)
         return 1
     print(f"dacplot: wrote {args.output}; worst sample {chosen}")
+    print(f"dacplot: DNL at the major carries has a sigma of {sigma:.4f} LSB over {count} carries")
     return 0
 
 

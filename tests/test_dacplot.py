@@ -46,18 +46,35 @@ def test_no_sample():
         dacplot.worst({}, 0.5, 1.0)
 
 
+def test_carry_sigma_by_hand():
+    # Carries at codes 8 and 16 of two runs: 0.1, -0.1, 0.3, -0.3; mean 0,
+    # sum of squares 0.2, sigma sqrt(0.2 / 3) = 0.2582
+    first = {"dnl": [0.0] * 8 + [0.1] + [0.05] * 7 + [-0.1] + [0.0] * 3}
+    second = {"dnl": [0.0] * 8 + [0.3] + [-0.05] * 7 + [-0.3] + [0.0] * 3}
+    sigma, count = dacplot.carry_sigma({"a": first, "b": second})
+    assert count == 4
+    assert sigma == pytest.approx((0.2 / 3) ** 0.5, rel=1e-12)
+
+
+def test_carry_sigma_needs_two_carries():
+    with pytest.raises(dacplot.PlotError, match="1 carry codes"):
+        dacplot.carry_sigma({"a": {"dnl": [0.0] * 9}})
+
+
 # ----------------------------------------------------------------------------
 # Files
 # ----------------------------------------------------------------------------
 
-def test_plot_names_the_worst(tmp_path):
-    write(tmp_path / "tt_vdd_1.08", [0, 0.01, -0.01], [0, 0.01, 0])
-    write(tmp_path / "tt_vdd_1.08_sample_70001", [0, 0.1, -0.1], [0, 0.05, 0])
-    write(tmp_path / "tt_vdd_1.08_sample_70002", [0, 0.3, -0.3], [0, 0.15, 0])
+def test_plot_names_the_worst(tmp_path, capsys):
+    flat = [0.0] * 16
+    write(tmp_path / "tt_vdd_1.08", [0, 0.01, -0.01] + flat, [0, 0.01, 0] + flat)
+    write(tmp_path / "tt_vdd_1.08_sample_70001", [0, 0.1, -0.1] + flat, [0, 0.05, 0] + flat)
+    write(tmp_path / "tt_vdd_1.08_sample_70002", [0, 0.3, -0.3] + flat, [0, 0.15, 0] + flat)
     output = tmp_path / "plot.png"
     assert dacplot.main([str(tmp_path), str(output)]) == 0
     assert output.stat().st_size > 1000
-    assert dacplot.plot(tmp_path, output, 0.5, 1.0) == "tt_vdd_1.08_sample_70002"
+    assert "over 4 carries" in capsys.readouterr().out
+    assert dacplot.plot(tmp_path, output, 0.5, 1.0)[0] == "tt_vdd_1.08_sample_70002"
 
 
 def test_missing_file(tmp_path, capsys):
