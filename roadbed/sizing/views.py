@@ -178,7 +178,7 @@ def datasheet(result):
     point = result["source_point"]
     lines += [
         f"From the tables, the source runs at gm/ID = {point['gm_id']:.2f} /V at 250 nA",
-        f"(tt, 27 C, |VDS| = 0.3 V). With the kit's threshold mismatch of",
+        f"(tt, 27 C, \\|VDS\\| = 0.3 V). With the kit's threshold mismatch of",
         f"{study.PFET_LVT_AVT * 1e3:g} mV um this gives a Pelgrom estimate of sigma_u =",
         f"{result['pelgrom']:.2f} %, against {chosen['sigma_u']:.2f} % from the Monte Carlo.",
         "",
@@ -224,7 +224,7 @@ def datasheet(result):
         "The input pair, the base ratio and the DAC ratio come from the tables.",
         f"At every corner Gm must stay at most {rules.GM_LOW_MAX:g} gmc less {study.GM_MARGIN * 100:g} % at code 0",
         f"and at least {rules.GM_HIGH_MIN:g} gmc plus {study.GM_MARGIN * 100:g} % at code 63; the margin is kept for",
-        "mirror mismatch and extraction. The table is read at |VDS| = 0.5 V, with",
+        "mirror mismatch and extraction. The table is read at \\|VDS\\| = 0.5 V, with",
         "VSB = 0.2 V at code 0 and 0.3 V at code 63. Each candidate is listed below with the largest code-0 tail",
         "and the smallest code-63 tail that meet those targets, and with the",
         "integer ratios that come nearest. The chosen pair has the least tail",
@@ -259,7 +259,7 @@ def datasheet(result):
         f"The unit finger of the nfet_01v8 mirror is the narrowest whose DAC diode",
         f"stays at least {study.DIODE_TABLE_MARGIN * 1e3:g} mV below vdd - 0.35 V at full code at every corner",
         "in the tables. The load is the smallest whose Vdsat at the full-code side",
-        f"current stays at or below {study.LOAD_VDSAT_MAX:g} V at |VDS| = 0.25 V. The self-cascode",
+        f"current stays at or below {study.LOAD_VDSAT_MAX:g} V at \\|VDS\\| = 0.25 V. The self-cascode",
         "pair of the replica is the candidate with the largest of the smaller",
         "of the tail and load margins in the slice runs. All sizes are listed",
         "below.",
