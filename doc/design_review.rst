@@ -85,10 +85,16 @@ most serious first, with the state of their cover in this repository.
      - serious
      - A step rises only above monotonic_step_lsb = 0.1 LSB, which the
        locked dac6 and tuneslice corners carry as a parameter.
-     - Not built. Unit tests of the linearity code just either side of
-       0.1 LSB come with the static bench (step 4), the fault
-       binary_drain_via_removed with the DAC layout (step 5). Pending:
-       ``dac6:spec:*``, ``fault:binary_drain_via_removed``.
+     - Partly built. tests/test_linearity.py holds a step of exactly
+       0.1 LSB, which is not rising, one just over it, which is, and a
+       dead unit's +1e-5 LSB step, which is not; the static bench's post
+       reads the step from the configuration's corner parameter. On the
+       dac6 schematic every code step rises at all five corners and in
+       40 of 40 samples (bias DAC datasheet, sections 6 and 7). The fault
+       binary_drain_via_removed comes with the DAC layout (step 5).
+       Pending: ``dac6:spec:monotonic_corners`` and
+       ``dac6:spec:monotonic_samples`` (no layout yet),
+       ``fault:binary_drain_via_removed``.
    * - 5
      - Halving W of one unit of eight gives a carry DNL on either side of
        the bar, and a finger under 0.84 um halves below the model.
@@ -154,8 +160,12 @@ most serious first, with the state of their cover in this repository.
      - minor
      - Each code is held only until the residue is below 0.01 LSB; the CI
        time of each step is recorded.
-     - Partly built. CI time budget, section 2, records the measured time of
-       each CI step so far. The static bench's time comes with step 5.
+     - Partly built. The static bench solves all 64 codes as one DC sweep,
+       each point started from the one before, so no code waits on a
+       transient, and code 31 is solved again from its own operating point
+       to check the sweep within 0.01 LSB. CI time budget, section 2,
+       records the time of each CI step, with the dac6 sign-off on the
+       schematic. Its time on the extracted netlist comes with step 5.
 
 3. Second review
 ----------------
@@ -199,8 +209,11 @@ decks and report are in studies/ (report: "Plan review cases", run with
      - start_ns and settle_ns are the last instant outside the band, with
        an observation time after it; vocm_err_mv is the worst error over a
        final window. Each is tested on a ringing waveform.
-     - Not built. The cmfb bench (step 6) and the settle check (step 4)
-       with its tests. Pending: ``tuneslice:spec:*``, ``dac6:spec:*``.
+     - Partly built. The dac6 settle bench reads settle_ns as the last
+       exit from the 1 LSB band with 1 us of observation after it, and
+       tests/test_linearity.py holds a ringing waveform whose first entry
+       would pass and whose last exit fails. The cmfb bench comes with
+       step 6. Pending: ``tuneslice:spec:*``.
    * - 3
      - The gating corners miss ss -40 C and ff 85 C. The DAC unit's
        compliance is worst at ff 85 C (3.09 % against 2.32 % at ss 85 C
@@ -212,18 +225,18 @@ decks and report are in studies/ (report: "Plan review cases", run with
        1.08 V.
      - Built. signoff/prims.toml, dac6.toml and tuneslice.toml list both
        corners; the prims rows are met there (roadbed primitives, sections
-       13 and 14). The dac6 and tuneslice rows gate at them once built. Pending: ``crossings:run``,
+       14 and 15). The dac6 and tuneslice rows gate at them once built. Pending: ``crossings:run``,
        until the blocks exist.
 
 4. Layout review of the first primitives
----------------------------------------
+----------------------------------------
 
 The five faults of "Layout review of the first primitives" are listed below,
 with the state of their cover. Roadbed architecture, section 2.5, holds the
-layout rules that follow from them, and roadbed primitives, section 9, states how
+layout rules that follow from them, and roadbed primitives, section 10, states how
 the primitives keep them. The runs named are ``signoff run
 signoff/prims.toml`` and ``make stress NAME=prims`` on the commit that
-closes the primitive repairs (roadbed primitives, section 12).
+closes the primitive repairs (roadbed primitives, section 13).
 
 .. list-table::
    :header-rows: 1
@@ -311,25 +324,37 @@ state of their cover.
      - serious
      - iref sinks into an nfet_01v8 diode mirrored into the PMOS replica,
        and every bench checks vbp, vcasc and the LSB.
-     - Partly built. ``make sizing`` finds the bias without start aids at
-       all five corners, and a supply ramp from 0 V ends within 1 mV and
-       0.1 % of it (Sizing study, section 3). The bias check of every dac6
-       bench comes with steps 4 and 5. Pending: ``dac6:spec:*``.
+     - Built on the schematic. ``make sizing`` finds the bias without
+       start aids at all five corners, and a supply ramp from 0 V ends
+       within 1 mV and 0.1 % of it (Sizing study, section 3). Every dac6
+       bench's post fails the run when vbp or vcasc leaves 0 V to vdd or
+       the LSB is more than 20 % off 250 nA (tests/test_benchpost.py, vbp
+       at -0.01 V and at vdd + 0.01 V, an LSB 21 % off); the dac6
+       schematic passes it at all five corners (bias DAC datasheet,
+       section 6). Its run on the extracted netlist comes with step 5.
+       Pending: ``layout:dac6``.
    * - R2
      - With the trapezoidal method the output alternates between 22.4 and
        9.1 uA 10 us after a 0 to 63 step.
      - serious
      - method=gear in every transient bench, and a held code compared with
        an operating point.
-     - Not built. The static and settle benches (steps 4 and 5). Pending:
-       ``dac6:spec:*``.
+     - Built on the schematic. The dac6 settle bench runs with gear and
+       compares the end of every held code with that code's operating
+       point within 0.01 LSB, and the static bench compares code 31 of its
+       sweep with its own operating point (tests/test_benchpost.py, a held
+       point just over 0.01 LSB off fails). Its run on the extracted
+       netlist comes with step 5. Pending: ``layout:dac6``.
    * - R3
      - Rule 2 as first written refused the user's own source_array call.
      - serious
      - Single-unit segments are exempt.
-     - Not built. The source_array test of the user's call (step 3).
-       Pending: ``roadbed:source_array``. The mirror refuses every order
-       whose centroids differ, because a mirror has no spare site.
+     - Built. tests/test_array.py draws the user's call
+       ``source_array(unit='pfet_01v8_lvt', w=2, l=2, bits=(3, 3),
+       centroid=True)``, with b0 and the spare on the central pair, and
+       array_p and array_s sign off in prims (roadbed primitives,
+       sections 8 and 13). The mirror refuses every order whose centroids
+       differ, because a mirror has no spare site.
    * - R4
      - A one-row D A B B A D pair of nfet_01v8_lvt 4/1 gives -2.3 % of
        current from diffusion stress, and any shared diffusion gives
@@ -419,4 +444,4 @@ to 0 draws the same current at sa = 0.29 um as with no stress. Every bench
 with sa and sb therefore understates an unequal layout, the review's own
 figures of L1 and R4 included. The stress check keeps the mobility factor,
 which has the same sign as the threshold term in all three devices, so its
-figure is the larger one (roadbed primitives, section 10).
+figure is the larger one (roadbed primitives, section 11).

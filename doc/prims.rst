@@ -575,11 +575,12 @@ array_p and array_s were added later. array_p is the DAC's unit source
 array at the unit size of the sizing study (4 / 12), and array_s a small
 array at the smallest unit width of the DAC. The fingers in the table are the
 active units and the dummy units, ring and spare. Their figures come from
-``signoff run signoff/prims.toml`` (signoff 1.6c) on the working tree of
-22 December 2026, which ended SIGNOFF PASS with both cells clean in drc, lvs
-and pex. For every other cell it gave the areas and wiring capacitances
-listed here, the same worst value and range of every row of sections 14
-and 15, and the 40-sample figures of section 16. ``make ringcheck
+``signoff run signoff/prims.toml`` (signoff 1.6c) inside ``bash .ci/run`` on
+a clean clone of commit f1086dc, which ended SIGNOFF PASS with both cells
+clean in drc, lvs and pex. For every other cell it gave the areas and wiring
+capacitances listed here, the same worst value and range of the mirror and
+pair rows of sections 14 and 15, and the 40-sample figures of the mirrors
+and pairs in section 16. ``make ringcheck
 NAME=prims`` and ``make stress NAME=prims`` passed on the same build.
 
 ============  ===========  =================
@@ -625,6 +626,26 @@ to no output, and the extracted wiring of the two devices is closer to
 alike. On the schematic netlists the benches give under 1e-9 % at tt, with
 or without sa and sb, so the figures above come from the extracted wiring.
 
+The array bench (benches/array.sp) holds the ten drains of array_p at vdd/2,
+each through its own 0 V source, and a behavioural loop on the common gate
+sets the total to 63 units of 250 nA, with a gain of 1e7 V/A. A segment's
+error is its current over its share of the total (units times the mean unit
+current) minus 1, and seg_err_pct is the largest magnitude over the ten
+segments. ``signoff sim signoff/prims.toml array`` on a clean clone of
+commit 7616f53 gave the figures below, at 1.08 V.
+
+==============  =========  =========  =========  =========  =========  =============
+Row             tt 27 C    ss 85 C    ff -40 C   ss -40 C   ff 85 C    Limit
+==============  =========  =========  =========  =========  =========  =============
+array_seg_copy  0.0051 %   0.0048 %   0.0058 %   0.0064 %   0.0044 %   at most 0.1 %
+==============  =========  =========  =========  =========  =========  =============
+
+The limit is the stress check's limit for arrays. On the schematic netlist
+the bench gives 1.2e-9 % at tt, so these figures come from the extracted
+wiring, the IR drop on the source rails and buses among it. The mean unit
+current lies between 249.49 nA (ss -40 C) and 250.04 nA (ff 85 C), the
+loop's residue.
+
 15. Input offset
 ----------------
 
@@ -653,8 +674,9 @@ ga and -250 uV with it on gb, within 1 uV.
 16. Mismatch
 ------------
 
-The mirror benches also print the signed copy deviation, and the pair benches
-the signed offset. Five stretch rows of signoff/prims.toml take their
+The mirror benches also print the signed copy deviation, the pair benches
+the signed offset and the array bench the signed error of segment u1. Six
+stretch rows of signoff/prims.toml take their
 standard deviation over 40 mismatch samples at tt, 1.08 V, with signoff's
 fixed seeds. ``make mc-long RUNS=400`` takes the same figures over 400
 samples with seed 11, which the sign-off does not use. Both runs are
@@ -676,6 +698,7 @@ mirror_p_copy_sigma     1.94 %      2.44 %       6.49         4.71              
 mirror_pr_copy_sigma    7.59 %      8.51 %       12.8         7.70              9.88 %
 pair_offset_sigma       1675 uV     1870 uV      not used     1.93              1929 uV
 pair_rows_offset_sigma  2615 uV     2695 uV      not used     2.73              2728 uV
+array_u1_sigma          0.417 %     not run      9.35         1.57, one unit    0.49 %
 ======================  ==========  ===========  ===========  ================  ==========
 
 The 40-sample column comes from ``signoff run signoff/prims.toml`` in
@@ -690,6 +713,14 @@ lies 9 % over its estimate and the two pairs within 3 % of theirs.
 mirror_pr and pair_nr use fingers of 1 um2, against 4 um2 in mirror_p and
 pair_n, so their stretch bounds (12 % and 3500 uV) are set about 1.2 times
 over their estimates. The bounds of the other rows are 3 % and 3000 uV.
+
+Segment u1 of array_p holds eight of the 63 units, so its error from the
+mean has a sigma of sqrt(1/8 - 1/63) = 0.330 times the unit's. The unit's
+threshold sigma is 1.57 mV, and its gm/Id of 9.35 1/V at 250 nA comes from
+the sizing study's tables (Sizing study, section 2), which gives 1.47 % for
+the unit and 0.49 % for u1. The 40-sample figure comes from the run of
+section 14 and lies 14 % under the estimate, as the other pfet_01v8_lvt
+rows do. Its stretch bound, 0.58 %, is set 1.2 times over the estimate.
 Every figure lies under its bound, which gates nothing.
 
 17. Planted faults

@@ -38,16 +38,19 @@ The three configurations in signoff/ are listed below with their state.
 | Configuration | Generator | State |
 |---|---|---|
 | prims | blocks/prims.py | built; the primitive cells end SIGNOFF PASS |
-| dac6 | none yet | not built; its sign-off ends SIGNOFF OPEN |
+| dac6 | blocks/dac6.py | netlist built from the drawn cells, which are placed but not wired; its rows are held on the schematic and its sign-off ends SIGNOFF OPEN |
 | tuneslice | none yet | not built; its sign-off ends SIGNOFF OPEN |
+
+The DAC's datasheet, with its figures on the schematic at every corner and
+over mismatch, is in doc/dac6.rst.
 
 Everything not met or not built yet stands on signoff/pending, one row each:
 the layouts of dac6 and tuneslice (`layout:dac6`, `layout:tuneslice`), their
-specification rows, the source array, the thermometer decoder and its
-co-simulation, the planted faults of the DAC and the slice, the 400-sample
-Monte Carlo and the runs at the crossing corners. A make target that needs
-a block's generator stops with one line that names the block and its
-pending row.
+specification rows, the thermometer decoder and its co-simulation, the
+planted faults of the DAC and the slice, the 400-sample Monte Carlo and the
+runs at the crossing corners. A make target that needs a block's generator
+stops with one line that names the block and its pending row, and so do
+drc, lvs and pex of a block whose layout is not signed off yet.
 
 ## 3. Prerequisites
 
@@ -127,10 +130,10 @@ any other name stops with the list of valid ones.
 | make layout NAME=prims | runs blocks/NAME.py, writes build/CELL.gds, build/CELL.spice, the ring rules build/CELL.ring.json and the matched groups build/CELL.stress.json, runs the device check on every netlist |
 | make ringcheck NAME=prims | the ring check on every ringed GDS listed in build/NAME.rings, without rebuilding; fails on an open or narrow ring |
 | make stress NAME=prims | the stress check on every GDS listed in build/NAME.stress, without rebuilding; fails when two devices of a matched group see unequal diffusion stress |
-| make sizing | runs the sizing study and rewrites blocks/sizing.toml, doc/sizing.rst and its two plots; 5 min 23 s on six cores from a clean clone of commit 5cbff9f (the operating-point tables are cached in build/sizing) |
-| make drc NAME=prims (also lvs, pex) | signoff run with --only for that check |
-| make bench NAME=prims CORNER=ss VDD=1.08 | signoff sim of every bench of the configuration at that corner and supply |
-| make mc NAME=prims RUNS=40 SEED=7 VDD=1.08 | signoff sim of every bench with that many mismatch samples, that seed and that supply |
+| make sizing | runs the sizing study and rewrites blocks/sizing.toml, doc/sizing.rst and its two plots; 4 min 37 s on six cores from a clean clone of commit 2f3996a (the operating-point tables are cached in build/sizing) |
+| make drc NAME=prims (also lvs, pex) | signoff run with --only for that check; stops with the block's layout row while its configuration has no layout (dac6) |
+| make bench NAME=dac6 CORNER=ss VDD=1.08 | signoff sim of every bench of the configuration at that corner and supply, with the mismatch samples of any row that has them |
+| make mc NAME=dac6 RUNS=40 SEED=7 VDD=1.08 | signoff sim with that many mismatch samples, that seed and that supply: of the static bench alone where there is one (dac6), then the yield summary of DNL, INL and monotonic; of every bench otherwise (prims) |
 | make mc-long RUNS=400 | make mc of every built block with seed 11 (LONG_SEED), which the sign-off does not use; names every block not built yet and exits 1 while one is missing |
 | make signoff NAME=prims | the whole signoff run; a block without a generator is judged as it stands and ends SIGNOFF OPEN |
 | make test | the pytest suite |
