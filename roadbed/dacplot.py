@@ -16,6 +16,7 @@ import math
 import sys
 from pathlib import Path
 
+from . import benchpost
 from .errors import RoadbedError
 
 COLUMNS = ("code", "iout", "dnl", "inl")
@@ -30,25 +31,8 @@ class PlotError(RoadbedError):
 # ----------------------------------------------------------------------------
 
 def read_linearity(path):
-    """{column: [values]} of one linearity.dat."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != list(COLUMNS):
-        raise PlotError(f"{path}: the header must be {' '.join(COLUMNS)}")
-    data = {name: [] for name in COLUMNS}
-    for number, words in enumerate(lines[1:], 2):
-        if len(words) != len(COLUMNS):
-            raise PlotError(f"{path}: line {number} has {len(words)} fields, not {len(COLUMNS)}")
-        for name, word in zip(COLUMNS, words):
-            try:
-                value = float(word)
-            except ValueError:
-                raise PlotError(f"{path}: line {number}: {word!r} is not a number") from None
-            if not math.isfinite(value):
-                raise PlotError(f"{path}: line {number}: {name} is not finite")
-            data[name].append(value)
+    """{column: [values]} of one linearity.dat, read as the static post reads its own tables."""
+    data = benchpost.read_table(Path(path), COLUMNS[0], COLUMNS[1:])
     if len(data["code"]) < 2:
         raise PlotError(f"{path} holds fewer than two codes")
     return data

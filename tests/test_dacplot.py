@@ -4,7 +4,7 @@
 
 import pytest
 
-from roadbed import dacplot
+from roadbed import RoadbedError, dacplot
 
 
 def write(path, dnl, inl):
@@ -91,14 +91,15 @@ def test_no_tt_folder(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("code iout dnl\n0 0 0\n", "header"),
+    ("code iout dnl\n0 0 0\n", "no column 'inl'"),
+    ("iout code dnl inl\n0 0 0 0\n", "not the scale 'code'"),
     ("code iout dnl inl\n0 0 0 0\n1 2.5e-7 x 0\n", "not a number"),
-    ("code iout dnl inl\n0 0 0 0\n1 2.5e-7 nan 0\n", "not finite"),
-    ("code iout dnl inl\n0 0 0 0\n1 2.5e-7 0\n", "3 fields"),
+    ("code iout dnl inl\n0 0 0 0\n1 2.5e-7 nan 0\n", "not a finite number"),
+    ("code iout dnl inl\n0 0 0 0\n1 2.5e-7 0\n", "3 values under 4 columns"),
     ("code iout dnl inl\n0 0 0 0\n", "fewer than two codes"),
 ])
 def test_garbled(tmp_path, text, message):
     path = tmp_path / "linearity.dat"
     path.write_text(text)
-    with pytest.raises(dacplot.PlotError, match=message):
+    with pytest.raises(RoadbedError, match=message):
         dacplot.read_linearity(path)
