@@ -20,7 +20,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from roadbed import Cell, RoadbedError, guard_ring, mirror, mos, source_array  # noqa: E402
+from roadbed import Cell, RoadbedError, array, guard_ring, mirror, mos, source_array  # noqa: E402
 
 SIZES = ROOT / "blocks" / "sizing.toml"
 BITS  = (3, 3)
@@ -52,20 +52,18 @@ def read_sizes(path=SIZES):
 
 
 def segments(bits=BITS):
-    """(segment, units, line) of every segment, unary first."""
-    unary, binary = bits
-    rows = [(f"u{k}", 2 ** binary, f"t{k}") for k in range(1, 2 ** unary)]
-    rows += [(f"b{k}", 2 ** k, f"b{k}") for k in reversed(range(binary))]
-    return rows
+    """(segment, units, line) of every segment of the array, unary first; u<k> is driven by t<k>."""
+    return [(name, units, "t" + name[1:] if name.startswith("u") else name)
+            for name, units in array.segments(*bits)]
 
 
 # ----------------------------------------------------------------------------
 # Cells
 # ----------------------------------------------------------------------------
 
-def device(size, fingers=None, name=None):
+def device(size, fingers=None):
     model, w, l, count = size
-    return mos(model, w, l, fingers=fingers or count, name=name)
+    return mos(model, w, l, fingers=fingers or count)
 
 
 def inverter():
