@@ -14,6 +14,12 @@ BUILD     := build
 CONFIG  = signoff/$(NAME).toml
 BENCHES = $(shell sed -n '/^\[\[bench\]\]/{n;s/^name *= *"\(.*\)"/\1/p}' $(CONFIG))
 
+# Decks that step the code through the decoder under d_cosim need its library
+DECKS       = $(shell sed -n 's/^deck *= *"\(.*\)"/\1/p' $(CONFIG))
+COSIM       := $(BUILD)/cosim/code_sweep.so
+COSIM_RTL   := benches/code_sweep.v rtl/thermometer_decoder.v
+COSIM_NEEDS = $(if $(DECKS),$(shell grep -ls 'cosim/code_sweep.so' $(DECKS)))
+
 # The Monte Carlo of a DAC runs its static bench alone, and ends with the
 # yield summary of its samples
 MC_BENCHES = $(or $(filter static,$(BENCHES)),$(BENCHES))
@@ -36,7 +42,7 @@ no_block    = $(NAME) has no generator yet (blocks/$(NAME).py); pending: $(call 
 no_layout   = $(NAME) has no layout to sign off yet (layout = "" in $(CONFIG)); pending: $(call pending_row,$(NAME))
 unsigned    = $(shell grep -qE '^layout *= *""' $(CONFIG) 2>/dev/null && echo yes)
 
-.PHONY: help name block drawn layout ringcheck stress sizing drc lvs pex bench mc mc-long signoff test
+.PHONY: help name block drawn layout cosim ringcheck stress sizing drc lvs pex bench mc mc-long signoff test
 
 # ----------------------------------------------------------------------------
 # Help
@@ -44,7 +50,8 @@ unsigned    = $(shell grep -qE '^layout *= *""' $(CONFIG) 2>/dev/null && echo ye
 
 help:
 	@echo "Targets (NAME=$(NAME) CORNER=$(CORNER) VDD=$(VDD) RUNS=$(RUNS) SEED=$(SEED)):"
-	@echo "  make layout NAME=...      generator, GDS, netlists, device check"
+	@echo "  make layout NAME=...      generator, GDS, netlists, device check, and the d_cosim decoder if its decks use it"
+	@echo "  make cosim                counter and decoder built by Verilator for d_cosim"
 	@echo "  make ringcheck NAME=...   ring check of the built GDS"
 	@echo "  make stress NAME=...      stress check of the built GDS"
 	@echo "  make drc|lvs|pex NAME=... one check of signoff run"
@@ -53,7 +60,7 @@ help:
 	@echo "  make mc-long RUNS=400     Monte Carlo of every built block, seed $(LONG_SEED)"
 	@echo "  make signoff NAME=...     the whole signoff run"
 	@echo "  make sizing               sizing study, rewrites blocks/sizing.toml and doc/sizing.rst"
-	@echo "  make test                 the pytest suite"
+	@echo "  make test                 the pytest suite, with the decoder in Icarus"
 	@echo "Configurations in signoff/:"
 	@$(foreach config,$(BUILT),printf '  %-10s built by blocks/%s.py\n' $(config) $(config);)
 	@$(foreach config,$(UNBUILT),printf '  %-10s not built yet; %s\n' $(config) "$(call pending_row,$(config))";)
@@ -74,9 +81,17 @@ block: name
 drawn: block
 	@$(if $(unsigned),$(error $(no_layout)),:)
 
-layout: block
+layout: block $(if $(COSIM_NEEDS),$(COSIM))
 	$(PYTHON) blocks/$(NAME).py $(BUILD)
 	$(PYTHON) -m roadbed.netcheck $$(cat $(BUILD)/$(NAME).list)
+
+# vlnggen exits 0 even when Verilator fails, so the library itself is checked
+cosim: $(COSIM)
+
+$(COSIM): $(COSIM_RTL)
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && ngspice vlnggen $(abspath $(COSIM_RTL)) > vlnggen.log 2>&1
+	@test -f $@ || { cat $(@D)/vlnggen.log; echo "cosim: vlnggen did not write $@; see $(@D)/vlnggen.log"; exit 1; }
 
 # Check the built GDS as it stands, so a damaged layout is never rebuilt first
 ringcheck: block

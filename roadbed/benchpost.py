@@ -8,12 +8,19 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
+from . import decoder
 from .errors import RoadbedError
 from .linearity import LinearityError, check_bias, linearity, settle_time
 
 CODES          = 64
 FULL_CODE      = CODES - 1
-STATIC_CODE    = 31
+STATIC_CODE    = 32
+CODE_BITS      = ("c5", "c4", "c3", "c2", "c1", "c0")
+SAMPLE_GUARD   = 1e-9      # s, sample this far before the next clock edge
+SETTLE_WINDOW  = 0.5       # of a hold, observed inside the band
+RAIL_SLACK     = 0.1       # of vdd, a line read back at a sample
 SETTLE_STEPS   = ((31, 32), (0, 63))
 HELD_LIMIT_LSB = 0.01      # transient or sweep against the operating point
 WINDOW         = 1e-6      # s, observed after the last exit from the band
@@ -167,40 +174,93 @@ def _bias(faults, vbp, vcasc, vdd, lsb):
 # Benches
 # ----------------------------------------------------------------------------
 
+def read_sweep(path):
+    """Hold time of each code in the static sweep, from 'hold H codes N'."""
+    lines = [line for line in _lines(path) if line.strip()]
+    words = lines[0].split() if len(lines) == 1 else []
+    if len(words) != 4 or words[0] != "hold" or words[2] != "codes":
+        raise PostError(f"{path} holds {lines!r}, not one line 'hold H codes N'")
+    hold = _number(words[1], f"{path}, hold")
+    codes = _number(words[3], f"{path}, codes")
+    if not hold > 0:
+        raise PostError(f"{path}: hold is {hold!r} s, not positive")
+    if codes != CODES:
+        raise PostError(f"{path}: the sweep runs {words[3]} codes, not {CODES}")
+    return hold
+
+
+def _levels(name, values, times, vdd):
+    """Logic levels of one bridged line at the sample times; a line between the rails is a fault."""
+    high = values > vdd * (1 - RAIL_SLACK)
+    low = values < vdd * RAIL_SLACK
+    between = np.nonzero(~(high | low))[0]
+    if between.size:
+        step = between[0]
+        raise PostError(f"step {step} at {times[step]:.6g} s: {name} is {values[step]:.6g} V, neither low nor high, "
+                        f"so the sample does not fall inside the hold")
+    return high.astype(int)
+
+
 def static(folder, environ):
-    """Figures and faults of the static bench, with linearity.dat written for the datasheet."""
+    """Figures and faults of the static sweep, with linearity.dat written for the datasheet."""
     vdd = environment_number(environ, "VDD")
     limits = []
     for name in ("DNL_LIMIT_LSB", "INL_LIMIT_LSB", "MONOTONIC_STEP_LSB"):
         limits.append(environment_number(environ, name))
         if not limits[-1] > 0:
             raise PostError(f"environment variable SIGNOFF_{name} is {limits[-1]!r}, not positive")
-    table = read_table(folder / "static.dat", "v-sweep", ("iout", "vbp", "vcasc"))
+    path = folder / "static.dat"
+    table = read_table(path, "time", ("iout", "vbp", "vcasc", *CODE_BITS, *decoder.LINES))
+    hold = read_sweep(folder / "sweep.txt")
     held = read_held(folder / "held.txt")
     _held_codes(held, folder / "held.txt", [STATIC_CODE])
 
-    sweep = table["v-sweep"]
-    if len(sweep) != CODES:
-        raise PostError(f"{folder / 'static.dat'} holds {len(sweep)} codes, not {CODES}")
-    for row, value in enumerate(sweep):
-        code = _code(value, f"{folder / 'static.dat'}, v-sweep of row {row + 1}")
-        if code != row:
-            raise PostError(f"{folder / 'static.dat'}: row {row + 1} holds code {code}, not {row}, "
-                            f"so the codes do not run from 0 to {FULL_CODE} in order")
+    times = np.array(table["time"])
+    for row in range(1, len(times)):
+        if not times[row] > times[row - 1]:
+            raise PostError(f"{path}: time does not rise at row {row + 1}, {times[row]!r} s after {times[row - 1]!r} s")
 
-    iout = table["iout"]
+    # Code and lines read back at the end of each hold
+    starts = np.arange(CODES) * hold
+    samples = starts + hold - SAMPLE_GUARD
+    if times[0] > 0 or times[-1] < samples[-1] - TIME_SLACK:
+        raise PostError(f"{path} runs from {float(times[0])!r} s to {float(times[-1])!r} s, "
+                        f"not over {CODES} holds of {hold!r} s")
+    sampled = {name: np.interp(samples, times, table[name]) for name in (*CODE_BITS, *decoder.LINES)}
+    bits = [_levels(name, sampled[name], samples, vdd) for name in CODE_BITS]
+    codes = sum(bit << (len(CODE_BITS) - 1 - place) for place, bit in enumerate(bits))
+    lines = np.stack([_levels(name, sampled[name], samples, vdd) for name in decoder.LINES], axis=1)
+
+    faults = [f"step {step} at {samples[step]:.6g} s: the counter reads code {codes[step]}, not {step}"
+              for step in np.nonzero(codes != np.arange(CODES))[0]]
+    faults += [f"decoder: {fault}" for fault in decoder.mismatches(np.arange(CODES), lines)]
+    if faults:
+        return [], faults
+
+    iout = np.interp(samples, times, table["iout"])
     try:
-        result = linearity(iout, *limits)
+        result = linearity(iout.tolist(), *limits)
     except LinearityError as fault:
-        raise PostError(f"linearity of {folder / 'static.dat'}: {fault}") from None
+        raise PostError(f"linearity of {path}: {fault}") from None
 
     with open(folder / "linearity.dat", "w") as out:
         out.write(f"{'code':<6}{'iout':<20}{'dnl':<20}{'inl'}\n")
         for code in range(CODES):
             out.write(f"{code:<6d}{iout[code]:<20.10e}{result.dnl[code]:<20.10e}{result.inl[code]:.10e}\n")
 
-    # Comparisons
-    faults = []
+    # Each code settled within its hold
+    current = np.array(table["iout"])
+    settled = []
+    for code in range(CODES):
+        first = np.searchsorted(times, starts[code], "left")
+        last = np.searchsorted(times, samples[code], "right")
+        try:
+            settled.append(settle_time(times[first:last].tolist(), current[first:last].tolist(), starts[code],
+                                       iout[code], HELD_LIMIT_LSB * result.lsb, SETTLE_WINDOW * hold, samples[code]))
+        except LinearityError as fault:
+            faults.append(f"code {code} not settled to {HELD_LIMIT_LSB} LSB within its hold: {fault}")
+
+    # Held code against its own operating point
     point = held[STATIC_CODE]
     off = (point["iout"] - iout[STATIC_CODE]) / result.lsb
     if abs(off) > HELD_LIMIT_LSB:
@@ -210,7 +270,7 @@ def static(folder, environ):
 
     figures = [("dnl_max_lsb", result.dnl_max), ("inl_max_lsb", result.inl_max),
                ("monotonic", result.monotonic), ("dnl_ok", result.dnl_ok), ("inl_ok", result.inl_ok),
-               ("lsb_na", result.lsb * 1e9)]
+               ("lsb_na", result.lsb * 1e9), ("code_settle_ns", max(settled) * 1e9 if settled else 0.0)]
     return figures, faults
 
 

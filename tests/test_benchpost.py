@@ -16,7 +16,8 @@ ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
 LSB   = 250e-9
 I0    = 2e-12      # A at code 0 in every case
-FILES = {"static": ("static.dat", "held.txt"),
+HOLD  = 50e-9      # s, each code of the static case
+FILES = {"static": ("static.dat", "held.txt", "sweep.txt"),
          "compliance": ("compliance.dat",),
          "settle": ("settle.dat", "held.txt", "schedule.txt")}
 TABLE = {"static": "static.dat", "compliance": "compliance.dat", "settle": "settle.dat"}
@@ -75,7 +76,8 @@ def scale(folder, mode, factor):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("mode, figures", [
-    ("static", {"dnl_max_lsb": 0.4, "inl_max_lsb": 0.4, "monotonic": 1, "dnl_ok": 1, "inl_ok": 1, "lsb_na": 250}),
+    ("static", {"dnl_max_lsb": 0.4, "inl_max_lsb": 0.4, "monotonic": 1, "dnl_ok": 1, "inl_ok": 1, "lsb_na": 250,
+                "code_settle_ns": 10}),
     ("compliance", {"iout_dev_pct": 1.5}),
     ("settle", {"settle_ns": 40}),
 ])
@@ -200,7 +202,7 @@ def test_short_row(tmp_path, capsys, mode):
     lines = path.read_text().splitlines()
     lines[3] = " ".join(lines[3].split()[:3])
     path.write_text("\n".join(lines) + "\n")
-    fails(mode, folder, capsys, "3 values under 4 columns")
+    fails(mode, folder, capsys, f"3 values under {len(lines[0].split())} columns")
 
 
 @pytest.mark.parametrize("mode, variable", [
@@ -227,12 +229,13 @@ def test_no_run_folder(tmp_path, capsys):
     fails("static", tmp_path / "absent", capsys, "run folder")
 
 
-@pytest.mark.parametrize("mode, code", [("static", 31), ("settle", 32)])
+@pytest.mark.parametrize("mode, code", [("static", 32), ("settle", 32)])
 def test_held_point(tmp_path, capsys, mode, code):
     folder = case(tmp_path, mode)
-    edit_held(folder / "held.txt", code, "iout", lambda value: I0 + code * LSB + 0.0099 * LSB)
+    sweep = I0 + code * LSB + (0.3 * LSB if mode == "static" else 0)
+    edit_held(folder / "held.txt", code, "iout", lambda value: sweep + 0.0099 * LSB)
     assert post(mode, folder, capsys)[0] == 0
-    edit_held(folder / "held.txt", code, "iout", lambda value: I0 + code * LSB + 0.0101 * LSB)
+    edit_held(folder / "held.txt", code, "iout", lambda value: sweep + 0.0101 * LSB)
     fails(mode, folder, capsys, "LSB apart (limit 0.01 LSB)")
 
 
@@ -266,7 +269,7 @@ def test_lsb_off(tmp_path, capsys, mode, factor, passes):
 
 def test_faults_listed_together(tmp_path, capsys):
     folder = case(tmp_path, "static")
-    edit_held(folder / "held.txt", 31, "iout", lambda value: value + 0.02 * LSB)
+    edit_held(folder / "held.txt", 32, "iout", lambda value: value + 0.02 * LSB)
     edit(folder / "static.dat", "vbp", lambda value: 1.09, rows=[3])
     errors = fails("static", folder, capsys, "LSB apart")
     assert len(errors) == 2 and "vbp is 1.09 V" in errors[1]
@@ -276,30 +279,100 @@ def test_faults_listed_together(tmp_path, capsys):
 # Faults of one bench
 # ----------------------------------------------------------------------------
 
-def test_static_codes(tmp_path, capsys):
-    folder = case(tmp_path, "static")
-    edit(folder / "static.dat", "v-sweep", lambda value: "5.000002", rows=[5])
-    fails("static", folder, capsys, "is 5.000002, not a code")
+def code_rows(folder, code):
+    """Rows of static.dat inside the hold of one code of the case, counted from 0."""
+    lines = (folder / "static.dat").read_text().splitlines()[1:]
+    times = [float(line.split()[0]) for line in lines]
+    return [row for row, time in enumerate(times) if code * HOLD <= time < (code + 1) * HOLD]
 
-    folder = case(tmp_path / "short", "static")
+
+def test_static_worst_settling_in_either_order(tmp_path, capsys):
+    # Case: code 40 leaves the 0.01 LSB band at 10 ns, every other code at 6 ns.
+    # Code 8 still 0.03 LSB high at 8 ns and settled at 25 ns leaves at
+    # 8 + 17 * 2 / 3 = 19.33 ns, so code 8 is now the slower.
+    folder = case(tmp_path, "static")
+    edit(folder / "static.dat", "iout", lambda value: I0 + 8 * LSB + 0.03 * LSB, rows=[code_rows(folder, 8)[3]])
+    code, figures, _ = post("static", folder, capsys)
+    assert code == 0 and figures["code_settle_ns"] == pytest.approx(8 + 17 * 2 / 3, rel=1e-9)
+
+
+@pytest.mark.parametrize("over, passes", [(0.0099, True), (0.0101, False)])
+def test_static_code_not_settled(tmp_path, capsys, over, passes):
+    # Code 20 off by over at 25 ns, half the hold before its sample at 49 ns
+    folder = case(tmp_path, "static")
+    edit(folder / "static.dat", "iout", lambda value: I0 + 20 * LSB + over * LSB, rows=[code_rows(folder, 20)[4]])
+    if passes:
+        code, figures, _ = post("static", folder, capsys)
+        assert code == 0 and figures["code_settle_ns"] == pytest.approx(10, rel=1e-9)
+    else:
+        fails("static", folder, capsys, "code 20 not settled to 0.01 LSB within its hold")
+
+
+def test_static_swapped_lines_fail(tmp_path, capsys):
+    """t3 and t4 read in each other's place: the post names the code and line, and gives no DNL."""
+    folder = case(tmp_path, "static")
+    path = folder / "static.dat"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace(" t3 ", " t_ ").replace(" t4 ", " t3 ").replace(" t_ ", " t4 ")
+    path.write_text("\n".join(lines) + "\n")
+    errors = fails("static", folder, capsys, "decoder: code 24: line t3 is 0, the model gives 1")
+    assert len(errors) == 16
+    assert not (folder / "linearity.dat").exists()
+
+
+def test_static_counter_fault(tmp_path, capsys):
+    folder = case(tmp_path, "static")
+    edit(folder / "static.dat", "c0", lambda value: 0.0, rows=code_rows(folder, 5))
+    fails("static", folder, capsys, "step 5 at 2.99e-07 s: the counter reads code 4, not 5")
+
+
+@pytest.mark.parametrize("volts, passes", [(0.107, True), (0.109, False), (0.973, True), (0.971, False)])
+def test_static_line_between_rails(tmp_path, capsys, volts, passes):
+    # b1 at the sample of code 9 (low) or code 10 (high), rail slack 0.108 V
+    folder = case(tmp_path, "static")
+    code = 9 if volts < 0.5 else 10
+    edit(folder / "static.dat", "b1", lambda value: volts, rows=[code_rows(folder, code)[-1]])
+    if passes:
+        assert post("static", folder, capsys)[0] == 0
+    else:
+        fails("static", folder, capsys, f"step {code} at {((code + 1) * 50 - 1) * 1e-9:.6g} s: b1 is {volts:g} V, "
+                                        "neither low nor high")
+
+
+@pytest.mark.parametrize("text, words", [
+    ("hold 5e-08 codes 63\n", "the sweep runs 63 codes, not 64"),
+    ("hold -5e-08 codes 64\n", "hold is -5e-08 s, not positive"),
+    ("hold 5e-O8 codes 64\n", "hold is '5e-O8', not a number"),
+    ("hold 5e-08\n", "not one line 'hold H codes N'"),
+    ("hold 5e-08 codes 64\nhold 5e-08 codes 64\n", "not one line 'hold H codes N'"),
+    ("\n", "not one line 'hold H codes N'"),
+])
+def test_static_sweep_file(tmp_path, capsys, text, words):
+    folder = case(tmp_path, "static")
+    (folder / "sweep.txt").write_text(text)
+    fails("static", folder, capsys, words)
+
+
+def test_static_waveform_cut_short(tmp_path, capsys):
+    folder = case(tmp_path, "static")
     path = folder / "static.dat"
     path.write_text("\n".join(path.read_text().splitlines()[:-1]) + "\n")
-    fails("static", folder, capsys, "holds 63 codes, not 64")
+    fails("static", folder, capsys, "not over 64 holds of 5e-08 s")
 
     folder = case(tmp_path / "order", "static")
     lines = (folder / "static.dat").read_text().splitlines()
     lines[3], lines[4] = lines[4], lines[3]
     (folder / "static.dat").write_text("\n".join(lines) + "\n")
-    fails("static", folder, capsys, "row 3 holds code 3, not 2")
+    fails("static", folder, capsys, "time does not rise at row 4")
 
 
 @pytest.mark.parametrize("text, words", [
-    ("code 30 iout 7.5e-06 vbp 0.62 vcasc 0.31\n", "holds codes 30, not 31"),
-    ("code 31 iout 7.75e-06 vbp 0.62\n", "not 'code C iout A vbp V vcasc V'"),
-    ("code 31 iout 7.75e-06 vbp 0.62 vbp 0.31\n", "not 'code C iout A vbp V vcasc V'"),
-    ("code 31 iout 7.75e-06 vbp 0.62 vcasc 0.31\ncode 31 iout 7.75e-06 vbp 0.62 vcasc 0.31\n", "code 31 a second time"),
+    ("code 31 iout 7.75e-06 vbp 0.62 vcasc 0.31\n", "holds codes 31, not 32"),
+    ("code 32 iout 7.75e-06 vbp 0.62\n", "not 'code C iout A vbp V vcasc V'"),
+    ("code 32 iout 7.75e-06 vbp 0.62 vbp 0.31\n", "not 'code C iout A vbp V vcasc V'"),
+    ("code 32 iout 7.75e-06 vbp 0.62 vcasc 0.31\ncode 32 iout 7.75e-06 vbp 0.62 vcasc 0.31\n", "code 32 a second time"),
     ("code 31.5 iout 7.75e-06 vbp 0.62 vcasc 0.31\n", "code is 31.5, not a code"),
-    ("code 31 iout 7.75e-O6 vbp 0.62 vcasc 0.31\n", "iout is '7.75e-O6', not a number"),
+    ("code 32 iout 7.75e-O6 vbp 0.62 vcasc 0.31\n", "iout is '7.75e-O6', not a number"),
     ("\n", "holds no operating point"),
 ])
 def test_static_held_file(tmp_path, capsys, text, words):
@@ -310,7 +383,7 @@ def test_static_held_file(tmp_path, capsys, text, words):
 
 def test_static_falling_end_points(tmp_path, capsys):
     folder = case(tmp_path, "static")
-    edit(folder / "static.dat", "iout", lambda value: 0.0, rows=[63])
+    edit(folder / "static.dat", "iout", lambda value: 0.0, rows=code_rows(folder, 63))
     fails("static", folder, capsys, "end-point LSB")
 
 

@@ -19,15 +19,32 @@ def row(values):
 def header(names):
     return " " + "".join(f"{n:<18}" for n in names).rstrip() + "\n"
 
-# Static: +0.3 LSB at code 32 and -0.4 LSB over codes 40 to 47
+# Static: +0.3 LSB at code 32 and -0.4 LSB over codes 40 to 47, each code held
+# 50 ns. A step overshoots and is 0.02 LSB high at 4 ns, which leaves the
+# 0.01 LSB band at 6 ns; code 40 is still 0.02 LSB high at 8 ns and leaves at
+# 10 ns. The lines change 2 ns after the hold starts.
 d = root / "dac_static"; d.mkdir(parents=True, exist_ok=True)
 err = {32: 0.3, **{c: -0.4 for c in range(40, 48)}}
 cur = [I0 + c * L + err.get(c, 0) * L for c in range(64)]
-text = header(["v-sweep", "iout", "vbp", "vcasc"])
+H, V = 50e-9, 1.08
+def levels(c):
+    bits = [(c >> k) & 1 for k in (5, 4, 3, 2, 1, 0)]
+    lines = [int(c >> 3 >= k) for k in range(1, 8)] + [(c >> k) & 1 for k in (2, 1, 0)]
+    return [V * b for b in bits + lines]
+text = header(["time", "iout", "vbp", "vcasc", "c5", "c4", "c3", "c2", "c1", "c0",
+               "t1", "t2", "t3", "t4", "t5", "t6", "t7", "b2", "b1", "b0"])
 for c in range(64):
-    text += row([c, cur[c], 0.6200 + 2e-5 * c, 0.3100 + 5e-5 * (c % 8)])
+    bias = [0.6200 + 2e-5 * c, 0.3100 + 5e-5 * (c % 8)]
+    late = [(8, 0.02), (12, 0.0)] if c == 40 else [(8, 0.0)]
+    points = [(2, 0.5), (4, 0.02)] + late + [(25, 0.0), (49, 0.0)]
+    if c == 0:
+        points = [(2, 0.0), (4, 0.0), (8, 0.0), (25, 0.0), (49, 0.0)]
+    text += row([c * H, cur[max(c - 1, 0)], *bias, *levels(max(c - 1, 0))])
+    for ns, over in points:
+        text += row([c * H + ns * 1e-9, cur[c] + over * L, *bias, *levels(c)])
 (d / "static.dat").write_text(text)
-(d / "held.txt").write_text(f"code 31 iout {cur[31] + 0.002 * L:.10e} vbp {0.6200 + 2e-5 * 31:.10e} vcasc {0.3100 + 5e-5 * 7:.10e}\n")
+(d / "held.txt").write_text(f"code 32 iout {cur[32] + 0.002 * L:.10e} vbp {0.6200 + 2e-5 * 32:.10e} vcasc {0.3100:.10e}\n")
+(d / "sweep.txt").write_text("hold 5e-08 codes 64\n")
 
 # Compliance: cubic deviation, +0.8 % at 0.3 V and -1.5 % at vdd - 0.3 V
 d = root / "dac_compliance"; d.mkdir(parents=True, exist_ok=True)

@@ -42,12 +42,15 @@ The three configurations in signoff/ are listed below with their state.
 | tuneslice | none yet | not built; its sign-off ends SIGNOFF OPEN |
 
 The DAC's datasheet, with its figures on the schematic at every corner and
-over mismatch, is in doc/dac6.rst.
+over mismatch, is in doc/dac6.rst. Its static bench steps the code through
+the thermometer decoder (rtl/thermometer_decoder.v), which runs inside
+ngspice under d_cosim after Verilator has compiled it with a code counter
+(benches/code_sweep.v). The same RTL is compared in Icarus with a numpy
+model of the decoder at all 64 codes.
 
 Everything not met or not built yet stands on signoff/pending, one row each:
 the layouts of dac6 and tuneslice (`layout:dac6`, `layout:tuneslice`), their
-specification rows, the thermometer decoder and its co-simulation, the
-planted faults of the DAC and the slice, the 400-sample Monte Carlo and the
+specification rows, the planted faults of the DAC and the slice, the 400-sample Monte Carlo and the
 runs at the crossing corners. A make target that needs a block's generator
 stops with one line that names the block and its pending row, and so do
 drc, lvs and pex of a block whose layout is not signed off yet.
@@ -127,7 +130,8 @@ any other name stops with the list of valid ones.
 | Command | Action |
 |---|---|
 | make help | lists the targets, the configurations and which blocks are built |
-| make layout NAME=prims | runs blocks/NAME.py, writes build/CELL.gds, build/CELL.spice, the ring rules build/CELL.ring.json and the matched groups build/CELL.stress.json, runs the device check on every netlist |
+| make layout NAME=prims | runs blocks/NAME.py, writes build/CELL.gds, build/CELL.spice, the ring rules build/CELL.ring.json and the matched groups build/CELL.stress.json, runs the device check on every netlist; first runs make cosim when a bench of the configuration uses the decoder (dac6) |
+| make cosim | builds the code counter and the decoder with Verilator through ngspice's vlnggen into build/cosim/code_sweep.so, for d_cosim; fails when the library is not written |
 | make ringcheck NAME=prims | the ring check on every ringed GDS listed in build/NAME.rings, without rebuilding; fails on an open or narrow ring |
 | make stress NAME=prims | the stress check on every GDS listed in build/NAME.stress, without rebuilding; fails when two devices of a matched group see unequal diffusion stress |
 | make sizing | runs the sizing study and rewrites blocks/sizing.toml, doc/sizing.rst and its two plots; 4 min 37 s on six cores from a clean clone of commit 2f3996a (the operating-point tables are cached in build/sizing) |
@@ -136,7 +140,7 @@ any other name stops with the list of valid ones.
 | make mc NAME=dac6 RUNS=40 SEED=7 VDD=1.08 | signoff sim with that many mismatch samples, that seed and that supply: of the static bench alone where there is one (dac6), then the yield summary of DNL, INL and monotonic; of every bench otherwise (prims) |
 | make mc-long RUNS=400 | make mc of every built block with seed 11 (LONG_SEED), which the sign-off does not use; names every block not built yet and exits 1 while one is missing |
 | make signoff NAME=prims | the whole signoff run; a block without a generator is judged as it stands and ends SIGNOFF OPEN |
-| make test | the pytest suite |
+| make test | the pytest suite, which includes the decoder in Icarus against its model and the static deck's d_cosim wiring |
 
 ## 7. Tools and packages
 
@@ -154,5 +158,7 @@ on a clean clone of this checkout.
 | scipy, matplotlib (PyPI) | 1.17.1, 3.11.2 | interpolation inside pygmid; the study's plots |
 | signoff | 1.6c | sign-off: DRC, LVS, extraction, benches |
 | KLayout, Magic, netgen | 0.30.8, 8.3.629, 1.5.321 | called by signoff |
-| ngspice | 45 | benches, with the kit's combined model library |
+| ngspice | 45 | benches, with the kit's combined model library; its vlnggen script and d_cosim code model run the decoder |
+| Icarus Verilog | 13.0 | the decoder test of make test |
+| Verilator | 5.046 | compiles the decoder for d_cosim |
 | sky130A | in $PDK_ROOT | the process kit |
