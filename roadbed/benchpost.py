@@ -163,6 +163,13 @@ def _held_codes(held, path, codes):
                         f"not {', '.join(map(str, sorted(codes)))}")
 
 
+def _rising(path, values, name, unit):
+    for row in range(1, len(values)):
+        if not values[row] > values[row - 1]:
+            raise PostError(f"{path}: {name} does not rise at row {row + 1}, "
+                            f"{values[row]!r} {unit} after {values[row - 1]!r} {unit}")
+
+
 def _bias(faults, vbp, vcasc, vdd, lsb):
     try:
         check_bias(vbp, vcasc, vdd, lsb)
@@ -215,10 +222,8 @@ def static(folder, environ):
     held = read_held(folder / "held.txt")
     _held_codes(held, folder / "held.txt", [STATIC_CODE])
 
+    _rising(path, table["time"], "time", "s")
     times = np.array(table["time"])
-    for row in range(1, len(times)):
-        if not times[row] > times[row - 1]:
-            raise PostError(f"{path}: time does not rise at row {row + 1}, {times[row]!r} s after {times[row - 1]!r} s")
 
     # Code and lines read back at the end of each hold
     starts = np.arange(CODES) * hold
@@ -281,9 +286,7 @@ def compliance(folder, environ):
     table = read_table(path, "v-sweep", ("iout", "vbp", "vcasc"))
     volts, iout = table["v-sweep"], table["iout"]
 
-    for row in range(1, len(volts)):
-        if not volts[row] > volts[row - 1]:
-            raise PostError(f"{path}: sweep does not rise at row {row + 1}, {volts[row]!r} V after {volts[row - 1]!r} V")
+    _rising(path, volts, "sweep", "V")
     low, high = EDGE_V, vdd - EDGE_V
     if abs(volts[0] - low) > VOLT_SLACK or abs(volts[-1] - high) > VOLT_SLACK:
         raise PostError(f"{path}: sweep runs from {volts[0]!r} V to {volts[-1]!r} V, "
@@ -311,9 +314,7 @@ def settle(folder, environ):
     steps, end = read_schedule(folder / "schedule.txt")
     times, iout = table["time"], table["iout"]
 
-    for row in range(1, len(times)):
-        if not times[row] > times[row - 1]:
-            raise PostError(f"{path}: time does not rise at row {row + 1}, {times[row]!r} s after {times[row - 1]!r} s")
+    _rising(path, times, "time", "s")
     if times[-1] < end - TIME_SLACK:
         raise PostError(f"{path} ends at {times[-1]!r} s, before the schedule's end at {end!r} s")
     for time, code in steps:

@@ -2,6 +2,7 @@
 # conftest.py    Shared fixtures: GDS read back and kit lines
 # ============================================================================
 
+import importlib.util
 import os
 import sys
 from pathlib import Path
@@ -34,6 +35,14 @@ def pytest_sessionstart(session):
     reason = kit_missing(os.environ)
     if reason:
         pytest.exit(reason, returncode=3)
+
+
+def block(name):
+    """The generator blocks/NAME.py as a module, without running its main."""
+    spec = importlib.util.spec_from_file_location(f"{name}_block", ROOT / "blocks" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def rects_gds(rects, gds, extra=()):

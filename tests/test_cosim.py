@@ -2,13 +2,13 @@
 # test_cosim.py    The static deck's d_cosim wiring on a weighted-sum DAC
 # ============================================================================
 
-import importlib.util
 import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
+from conftest import block
 
 from roadbed.benchpost import main, read_table
 from roadbed.linearity import linearity
@@ -22,9 +22,7 @@ UNIT  = 250e-9
 BENCH = {"SIGNOFF_VDD": str(VDD), "SIGNOFF_DNL_LIMIT_LSB": "0.5", "SIGNOFF_INL_LIMIT_LSB": "1.0",
          "SIGNOFF_MONOTONIC_STEP_LSB": "0.1"}
 
-SPEC = importlib.util.spec_from_file_location("dac6_block", ROOT / "blocks" / "dac6.py")
-dac6_block = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(dac6_block)
+dac6_block = block("dac6")
 
 # An ideal DAC of 250 nA units in place of dac6, with its bias nodes held
 STAND_IN = [

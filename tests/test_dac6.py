@@ -2,18 +2,15 @@
 # test_dac6.py    The dac6 generator's netlist against the plan and sizes
 # ============================================================================
 
-import importlib.util
 from pathlib import Path
 
 import pytest
+from conftest import block
 
 from roadbed import RoadbedError
 from roadbed.devices import check_netlist
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("dac6_block", ROOT / "blocks" / "dac6.py")
-dac6_block = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(dac6_block)
+dac6_block = block("dac6")
 
 LINES = [f"t{k}" for k in range(1, 8)] + ["b2", "b1", "b0"]
 UNITS = {**{f"u{k}": 8 for k in range(1, 8)}, "b2": 4, "b1": 2, "b0": 1}

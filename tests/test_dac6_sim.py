@@ -2,17 +2,12 @@
 # test_dac6_sim.py    dac6 netlist at full and zero code against hand values
 # ============================================================================
 
-import importlib.util
-from pathlib import Path
-
 import pytest
+from conftest import block
 
 from roadbed.sizing import spice
 
-ROOT = Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("dac6_block", ROOT / "blocks" / "dac6.py")
-dac6_block = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(dac6_block)
+dac6_block = block("dac6")
 
 LINES = [f"t{k}" for k in range(1, 8)] + ["b0", "b1", "b2"]
 

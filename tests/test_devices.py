@@ -2,7 +2,6 @@
 # test_devices.py    Device check of calls, netlists and the CLI
 # ============================================================================
 
-import importlib.util
 import os
 import re
 import subprocess
@@ -10,6 +9,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from conftest import block
 
 from roadbed import RoadbedError, mirror, mos
 from roadbed.devices import check_netlist
@@ -119,10 +119,7 @@ def test_cli(case, status):
 # ----------------------------------------------------------------------------
 
 def test_prims_netlists(tmp_path):
-    spec = importlib.util.spec_from_file_location("prims", ROOT / "blocks" / "prims.py")
-    prims = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(prims)
-    prims.main(tmp_path)
+    block("prims").main(tmp_path)
 
     netlists = (tmp_path / "prims.list").read_text().split()
     assert netlists

@@ -2,13 +2,13 @@
 # test_stress_bench.py    Benches with and without layout sa and sb
 # ============================================================================
 
-import importlib.util
 import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
+from conftest import block
 
 ROOT = Path(__file__).resolve().parent.parent
 MIRROR_BOUND_PCT = 0.1     # copy error change that the layout's sa and sb may cause
@@ -17,10 +17,7 @@ LENGTHS = re.compile(r"\s+sa=\S+\s+sb=\S+")
 
 
 def prims():
-    spec = importlib.util.spec_from_file_location("prims", ROOT / "blocks/prims.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return block("prims")
 
 
 def transistor_models(process="tt"):
