@@ -42,7 +42,7 @@ no_block    = $(NAME) has no generator yet (blocks/$(NAME).py); pending: $(call 
 no_layout   = $(NAME) has no layout to sign off yet (layout = "" in $(CONFIG)); pending: $(call pending_row,$(NAME))
 unsigned    = $(shell grep -qE '^layout *= *""' $(CONFIG) 2>/dev/null && echo yes)
 
-.PHONY: help name block drawn layout cosim ringcheck stress sizing drc lvs pex bench mc mc-long signoff test
+.PHONY: help name block drawn layout cosim ringcheck stress picture sizing drc lvs pex bench mc mc-long signoff test
 
 # ----------------------------------------------------------------------------
 # Help
@@ -54,6 +54,7 @@ help:
 	@echo "  make cosim                counter and decoder built by Verilator for d_cosim"
 	@echo "  make ringcheck NAME=...   ring check of the built GDS"
 	@echo "  make stress NAME=...      stress check of the built GDS"
+	@echo "  make picture NAME=...     doc/NAME_layout.png from the built GDS"
 	@echo "  make drc|lvs|pex NAME=... one check of signoff run"
 	@echo "  make bench NAME=... CORNER=... VDD=...   every bench at one corner and supply"
 	@echo "  make mc NAME=... RUNS=... SEED=...       every bench over mismatch samples"
@@ -99,6 +100,10 @@ ringcheck: block
 
 stress: block
 	$(PYTHON) -m roadbed.stress --list $(BUILD)/$(NAME).stress
+
+# The datasheet's picture of the built GDS
+picture: drawn
+	$(PYTHON) -m roadbed.picture $(BUILD)/$(NAME).gds doc/$(NAME)_layout.png
 
 # ----------------------------------------------------------------------------
 # Sizing study

@@ -2,10 +2,13 @@ dac6 settling of the code steps 31 to 32 and 0 to 63
 * ============================================================================
 * dac6_settle.sp    Output current after two code steps
 * ============================================================================
-* The code runs 31, 32, 0, 63, each held 3 us (2 us for the first), with
-* 1 ns edges on the lines. The default trapezoidal method rings from one
-* time point to the next on this array, so the transient runs with gear,
-* and the post compares each held code with its operating point.
+* The code runs 31, 32, 0, 63, held 2 us, 3 us, 3 us and 12 us, with 1 ns
+* edges on the lines. The default trapezoidal method rings from one time
+* point to the next on this array, so the transient runs with gear, and the
+* post compares each held code with its operating point. After the full
+* step the array's gate capacitance on the vbp replica leaves a tail of
+* about 0.01 LSB for some microseconds on the extracted block at ff_hot, so
+* code 63 is held until it has died away.
 
 .param iref = 1u
 .param edge = 1n
@@ -86,7 +89,7 @@ alter vb1 dc = $&supply
 alter vb0 dc = $&supply
 
 * The steps
-tran 0.5n 11u 0 2n
+tran 0.5n 20u 0 2n
 let iout  = i(vsense)
 let vbp   = v(xdut.vbp)
 let vcasc = v(xdut.vcasc)
@@ -95,6 +98,6 @@ echo "at 0 code 31" > schedule.txt
 echo "at 2e-6 code 32" >> schedule.txt
 echo "at 5e-6 code 0" >> schedule.txt
 echo "at 8e-6 code 63" >> schedule.txt
-echo "end 11e-6" >> schedule.txt
+echo "end 20e-6" >> schedule.txt
 .endc
 .end

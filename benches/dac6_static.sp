@@ -7,10 +7,11 @@ dac6 static linearity, the decoder stepping all 64 codes under d_cosim
 * code and every line go back out through bridges so the post can compare
 * them with the decoder model at each step. The post samples 1 ns before
 * each clock edge and fails any code that has not settled to 0.01 LSB in
-* the first half of its hold; at tt a code settles in about 8 ns.
+* the first half of its hold. On the extracted block the slowest code
+* (56, at ff_hot) settles in 57 ns, so each code is held 150 ns.
 
 .param iref   = 1u
-.param hold   = 50n
+.param hold   = 150n
 .param edge   = 1n
 .param opcode = 32
 

@@ -15,7 +15,9 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from dac6 import read_sizes  # noqa: E402
 from roadbed import Cell, guard_ring, mirror, mos, pair, place_stack, source_array, via_stack  # noqa: E402
 
 STACK_GAP = 0.30       # m3.2 and m4.2 between stacks on neighbouring rails
@@ -80,8 +82,9 @@ def mirror_pr():
 
 
 def array_p():
-    """The DAC's unit sources at the sized unit, 3 unary and 3 binary bits, inside an n-well ring."""
-    cell = source_array("pfet_01v8_lvt", w=4, l=12, bits=(3, 3), centroid=True, name="array_p")
+    """The DAC's unit sources at the unit of blocks/sizing.toml, 3 unary and 3 binary bits, inside an n-well ring."""
+    model, w, l, _ = read_sizes()["source"]
+    cell = source_array(model, w=w, l=l, bits=(3, 3), centroid=True, name="array_p")
     return guard_ring(cell, "nwell_tap")
 
 

@@ -269,7 +269,7 @@ def static(folder, environ):
     point = held[STATIC_CODE]
     off = (point["iout"] - iout[STATIC_CODE]) / result.lsb
     if abs(off) > HELD_LIMIT_LSB:
-        faults.append(f"held code {STATIC_CODE} gives {point['iout']!r} A, the sweep {iout[STATIC_CODE]!r} A, "
+        faults.append(f"held code {STATIC_CODE} gives {point['iout']!r} A, the sweep {float(iout[STATIC_CODE])!r} A, "
                       f"{off:+.4f} LSB apart (limit {HELD_LIMIT_LSB} LSB)")
     _bias(faults, table["vbp"] + [point["vbp"]], table["vcasc"] + [point["vcasc"]], vdd, result.lsb)
 

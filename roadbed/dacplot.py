@@ -1,7 +1,7 @@
 # ============================================================================
 # dacplot.py    DNL and INL over code for the dac6 datasheet
 # ============================================================================
-"""Usage: python -m roadbed.dacplot FOLDER OUTPUT.png [--dnl-limit 0.5] [--inl-limit 1.0]
+"""Usage: python -m roadbed.dacplot FOLDER OUTPUT.png [--dnl-limit 0.5] [--inl-limit 1.0] [--title T]
 
 FOLDER is the static bench folder of a mismatch run, such as
 build/signoff/dac6.sim.static/spec/static. Its tt folder (tt or tt_vdd_V)
@@ -80,7 +80,7 @@ def folders(folder):
 # Plot
 # ----------------------------------------------------------------------------
 
-def plot(folder, output, dnl_limit, inl_limit):
+def plot(folder, output, dnl_limit, inl_limit, title="dac6, end-point LSB"):
     """Writes the PNG; returns the name of the worst sample and the carry DNL sigma with its count."""
     typical, samples = folders(folder)
     runs = {path.name: read_linearity(path / "linearity.dat") for path in samples}
@@ -104,7 +104,7 @@ def plot(folder, output, dnl_limit, inl_limit):
         axes.grid(True, linewidth=0.3)
     lower.set_xlabel("code")
     upper.legend(fontsize=8)
-    upper.set_title("dac6 schematic, end-point LSB")
+    upper.set_title(title)
     figure.tight_layout()
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90, metadata={"Software": None})
@@ -118,12 +118,13 @@ def main(argv):
     parser.add_argument("output")
     parser.add_argument("--dnl-limit", type=float, default=0.5)
     parser.add_argument("--inl-limit", type=float, default=1.0)
+    parser.add_argument("--title", default="dac6, end-point LSB")
     args = parser.parse_args(argv)
     if not (args.dnl_limit > 0 and args.inl_limit > 0):
         print("dacplot: the limits must be positive", file=sys.stderr)
         return 1
     try:
-        chosen, (sigma, count) = plot(args.folder, args.output, args.dnl_limit, args.inl_limit)
+        chosen, (sigma, count) = plot(args.folder, args.output, args.dnl_limit, args.inl_limit, args.title)
     except RoadbedError as fault:
         print(f"dacplot: {fault}", file=sys.stderr)
         return 1

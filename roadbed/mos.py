@@ -363,10 +363,11 @@ def draw_tap(cell, kind, x0, y0, x1, y1):
 # A single transistor
 # ----------------------------------------------------------------------------
 
-def mos(device, w, l, fingers=1, name=None):
+def mos(device, w, l, fingers=1, name=None, rail_height=RAIL_H):
     """One transistor of `fingers` fingers with its own tap row.
 
-    Ports d, g, s on met1 and met2, b on the tap strap.
+    Ports d, g, s on met1 and met2, b on the tap strap. A rail_height of
+    0.40 um or more leaves room for a via2 pad on the d and s rails.
     """
     check_device(device, w, l)
     check_count("fingers", fingers)
@@ -375,7 +376,7 @@ def mos(device, w, l, fingers=1, name=None):
     diff = ["s" if i % 2 == 0 else "d" for i in range(fingers + 1)]
     row = Row(cell, device, w, l, diff, ["g"] * fingers, "b").draw()
     gate = row.gate_line(list(range(fingers)), "g")
-    row.draw_rails(["d", "s"])
+    row.draw_rails(["d", "s"], height=rail_height)
     tap, strap = row.tap()
     row.well([db.DBox(0, 0, row.length, row.w), tap])
     cell.port("d", "met2", row.rail("d"))

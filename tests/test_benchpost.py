@@ -239,6 +239,14 @@ def test_held_point(tmp_path, capsys, mode, code):
     fails(mode, folder, capsys, "LSB apart (limit 0.01 LSB)")
 
 
+@pytest.mark.parametrize("mode", ["static", "settle"])
+def test_held_message_plain_numbers(tmp_path, capsys, mode):
+    folder = case(tmp_path, mode)
+    edit_held(folder / "held.txt", 32, "iout", lambda value: value + 0.5 * LSB)
+    errors = fails(mode, folder, capsys, "LSB apart")
+    assert not any("np." in line for line in errors), errors
+
+
 @pytest.mark.parametrize("mode", FILES)
 @pytest.mark.parametrize("column", ["vbp", "vcasc"])
 @pytest.mark.parametrize("volts", [-0.01, 1.09])

@@ -91,7 +91,7 @@ def test_code_bits_reversed_fails(tmp_path, library, capsys):
     code, out, err = simulate(tmp_path, library, capsys,
                               ("[dclk] [dc5 dc4 dc3 dc2 dc1 dc0", "[dclk] [dc0 dc1 dc2 dc3 dc4 dc5"))
     assert code == 1 and out == ""
-    assert "step 1 at 9.9e-08 s: the counter reads code 32, not 1" in err
+    assert "step 1 at 2.99e-07 s: the counter reads code 32, not 1" in err   # 150 ns hold, sampled 1 ns before its end
 
 
 # ----------------------------------------------------------------------------

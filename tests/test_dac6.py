@@ -1,11 +1,12 @@
 # ============================================================================
-# test_dac6.py    The dac6 generator's netlist against the plan and sizes
+# test_dac6.py    The dac6 generator's netlist and layout against the plan
 # ============================================================================
 
 from pathlib import Path
 
 import pytest
 from conftest import block
+from klayout import db
 
 from roadbed import RoadbedError
 from roadbed.devices import check_netlist
@@ -66,8 +67,9 @@ def flatten(path, cell):
     return walk(cell, {port: port for port in found[cell][0]})
 
 
-def fingers(name):
-    return int(name.rsplit("_f", 1)[1])
+def fingers(path, name):
+    """Kit devices in one subcircuit, one a finger."""
+    return len(subckts(path)[name][1])
 
 
 # ----------------------------------------------------------------------------
@@ -123,18 +125,23 @@ def test_segment_stack(built, segment):
     to_dump = [words for words in rows if words[1:5] == ["vss", line, f"c_{segment}", "vdd"]]
     for found in (cascode, to_out, to_dump):
         assert len(found) == 1
-        assert fingers(found[0][-1]) == UNITS[segment]
+        assert fingers(path, found[0][-1]) == UNITS[segment]
 
 
 def test_one_inverter_a_line(built):
+    """Each line drives its complement through one NMOS and one PMOS of the drivers' size."""
     _, _, path = built
-    inverters = [words[1:3] for words in instances(path) if words[-1] == "dac6_inv"]
-    assert sorted(inverters) == sorted([line, f"{line}_n"] for line in LINES)
+    kit = flatten(path, "dac6")
+    for line in LINES:
+        n = [words for words in kit if words[1:5] == [f"dac6.{line}_n", line, "vss", "vss"]]
+        p = [words for words in kit if words[1:5] == [f"dac6.{line}_n", line, "vdd", "vdd"]]
+        assert [words[5] for words in n] == ["sky130_fd_pr__nfet_01v8"]
+        assert [words[5] for words in p] == ["sky130_fd_pr__pfet_01v8_lvt"]
 
 
 def test_dump_node_is_vss(built):
     _, _, path = built
-    drains = {words[1] for words in instances(path) if words[-1].startswith("pfet_01v8_lvt_w1000_l350")}
+    drains = {words[1] for words in instances(path) if words[-1].startswith("dac6_switch")}
     assert drains == {"iout", "vss", "vbp"}
 
 
@@ -144,15 +151,22 @@ def test_dump_node_is_vss(built):
 
 def test_bias(built):
     sizes, _, path = built
-    rows = instances(path)
-    assert [words[1:5] for words in rows if words[-1] == "dac6_ref"] == [["iref", "vbp", "vss", "vss"]]
-    copies = [words for words in rows if words[1:5] == ["vcasc", "iref", "vss", "vss"]]
-    assert len(copies) == 1 and fingers(copies[0][-1]) == 1
-    diode = [words for words in rows if words[1:5] == ["vcasc", "vcasc", "vdd", "vdd"]]
-    assert len(diode) == 1
-    replica = [words for words in rows if words[1:5] == ["ra", "vbp", "vdd", "vdd"]]
+    kit = flatten(path, "dac6")
+    count = sizes["reference"][3]
+
+    def between(d, g, s):
+        """Kit devices by drain, gate and source; the block's own nets carry its name."""
+        return [words for words in kit if words[1:4] == [d, g, s]]
+
+    assert len(between("iref", "iref", "vss")) == count
+    assert len(between("dac6.vbp", "iref", "vss")) == count
+    assert len(between("dac6.vcasc", "iref", "vss")) == 1
+    assert len(between("dac6.vcasc", "dac6.vcasc", "vdd")) == 1
+    replica = between("dac6.ra", "dac6.vbp", "vdd")
     assert len(replica) == sizes["replica_units"]
-    assert all(fingers(words[-1]) == 1 for words in replica)
+    model, w, l, _ = sizes["source"]
+    assert all(words[5] == f"sky130_fd_pr__{model}" and f"w={w:g}" in words and f"l={l:g}" in words
+               for words in replica)
 
 
 def test_reference_mirror_fingers(built):
@@ -160,6 +174,88 @@ def test_reference_mirror_fingers(built):
     drains = [words[1] for words in flatten(path, "dac6_ref")]
     count = sizes["reference"][3]
     assert (drains.count("d_ref"), drains.count("d_out1")) == (count, count)
+
+
+# ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+def placed(cell):
+    """(child name, drawn box in the top cell) of every placed child but the vias."""
+    found = []
+    for inst in cell.top.each_inst():
+        child = inst.cell
+        if child.name.startswith("via_"):
+            continue
+        box = db.DBox()
+        for layer in dac6_block.DRAWN:
+            box += db.Region(child.begin_shapes_rec(cell.layer(layer))).bbox().to_dtype(cell.layout.dbu)
+        found.append((child.name, inst.dcplx_trans * box))
+    return found
+
+
+def test_pins_labelled_on_metal_in_the_top_cell(built):
+    _, cell, _ = built
+    labels = {}
+    for layer in ("met1", "met2", "met3", "met4"):
+        for shape in cell.top.shapes(cell.layer(layer, "label")).each():
+            labels[shape.text.string] = (layer, shape.dtext.x, shape.dtext.y)
+    assert sorted(labels) == sorted(cell.subckt.ports)
+    for name, (layer, x, y) in labels.items():
+        metal = db.Region(cell.top.begin_shapes_rec(cell.layer(layer))).merged()
+        point = db.Point(round(x / cell.layout.dbu), round(y / cell.layout.dbu))
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, name
+
+
+def test_pins_on_the_block_edges(built):
+    """Lines and rails at the bottom, iref at the top, iout at the right."""
+    _, cell, _ = built
+    edge = cell.boundary
+    for name, (layer, box) in cell.ports.items():
+        if name == "iref":
+            assert edge.top - box.top < 1.0, name
+        elif name == "iout":
+            assert edge.right - box.right < 2.0, name
+        else:
+            assert box.bottom - edge.bottom < 1.0, name
+
+
+def test_rows_no_wider_than_the_array(built):
+    _, cell, _ = built
+    children = placed(cell)
+    array = [box for name, box in children if name == "dac6_array"][0]
+    span = [inst.dbbox() for inst in cell.top.each_inst() if inst.cell.name == "dac6_array"][0]
+    rows = [(name, box) for name, box in children if box.top < array.bottom]
+    assert len(rows) == 1 + 4 * len(LINES)
+    for name, box in rows:
+        assert span.left <= box.left and box.right <= span.right, name
+
+
+def test_area_of_the_floorplan(built):
+    """The packed block, against the 47,366 um2 of the cells before they were packed and wired."""
+    _, cell, _ = built
+    box = cell.boundary
+    assert box.width() * box.height() < 26000
+
+
+def test_rings(built):
+    _, cell, _ = built
+    assert sorted((ring["cell"], ring["kind"]) for ring in cell.rings) == [
+        ("dac6_array", "nwell_tap"), ("dac6_bias_n", "psub_tap"), ("dac6_drivers", "psub_tap")]
+
+
+def test_matched_groups(built):
+    """The array units with the vbp replica in one group, and the iref mirror; no cascode or switch group."""
+    sizes, cell, _ = built
+    groups = {rule["name"]: rule for rule in cell.stress}
+    assert sorted(groups) == ["dac6.match1", "dac6_array.match1", "dac6_ref.match1"]
+    top = groups["dac6.match1"]
+    assert {name: len(boxes) for name, boxes in top["devices"].items()} == {**UNITS, "replica": sizes["replica_units"]}
+    model, w, l, _ = sizes["source"]
+    assert (top["model"], top["w"], top["l"]) == (model, w, l)
+    sides = {(round(box[2] - box[0], 3), round(box[3] - box[1], 3))
+             for boxes in top["devices"].values() for box in boxes}
+    assert len(sides) == 1
 
 
 # ----------------------------------------------------------------------------

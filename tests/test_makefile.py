@@ -49,7 +49,7 @@ def test_unbuilt_block(target):
 def test_help():
     done = make("help")
     assert done.returncode == 0
-    for target in ("layout", "ringcheck", "stress", "drc|lvs|pex", "bench", "mc", "mc-long", "signoff", "sizing",
+    for target in ("layout", "ringcheck", "stress", "picture", "drc|lvs|pex", "bench", "mc", "mc-long", "signoff", "sizing",
                    "test"):
         assert f"make {target} " in done.stdout
     assert re.search(r"^  prims +built by blocks/prims\.py$", done.stdout, re.M)
@@ -92,21 +92,23 @@ def test_missing_pending_row(tmp_path):
 # ----------------------------------------------------------------------------
 # Blocks with a schematic and no layout to sign off
 # ----------------------------------------------------------------------------
+# Every block of the project now has a layout, so a scratch project holds a
+# block whose generator exists and whose configuration lists no layout.
 
-UNSIGNED = [name for name in CONFIGS if name not in UNBUILT
-            and re.search(r'^layout *= *""', (ROOT / "signoff" / f"{name}.toml").read_text(), re.M)]
-
-
-@pytest.mark.parametrize("target", ["drc", "lvs", "pex"])
-def test_unsigned_layout(target):
-    assert UNSIGNED, "every built block has a layout; this test needs one that is only a schematic"
-    name = UNSIGNED[0]
-    done = make(target, f"NAME={name}")
+@pytest.mark.parametrize("target", ["drc", "lvs", "pex", "picture"])
+def test_unsigned_layout(tmp_path, target):
+    shutil.copy(ROOT / "Makefile", tmp_path / "Makefile")
+    for folder in ("signoff", "blocks"):
+        (tmp_path / folder).mkdir()
+    (tmp_path / "blocks" / "solo.py").write_text("# solo.py    scratch generator\n")
+    (tmp_path / "signoff" / "solo.toml").write_text('[[cell]]\nname = "solo"\nlayout = ""\n')
+    (tmp_path / "signoff" / "pending").write_text("layout:solo   the solo block is placed but not wired\n")
+    done = make(target, "NAME=solo", folder=tmp_path)
     assert done.returncode != 0 and done.stdout == ""
     lines = done.stderr.splitlines()
     assert len(lines) == 1
-    assert (f'{name} has no layout to sign off yet (layout = "" in signoff/{name}.toml); '
-            f"pending: layout:{name} {pending_reason(name)}") in lines[0]
+    assert ('solo has no layout to sign off yet (layout = "" in signoff/solo.toml); '
+            "pending: layout:solo the solo block is placed but not wired") in lines[0]
 
 
 def test_mc_ends_with_the_yield_summary():

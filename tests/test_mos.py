@@ -54,3 +54,14 @@ def test_diffusion_lengths(w, l, fingers, kit_lines):
         assert (float(value["w"]), float(value["l"])) == (w, l)
         assert float(value["sa"]) == pytest.approx(SD + index * (SD + l))
         assert float(value["sa"]) + l + float(value["sb"]) == pytest.approx(island)
+
+
+@pytest.mark.parametrize("height", [None, 0.40])
+def test_rail_height(height):
+    """The d and s rails take the height asked for; the default stays the row's."""
+    from roadbed.mos import RAIL_H
+    cell = mos("pfet_01v8_lvt", 1, 0.35, fingers=2, **({} if height is None else {"rail_height": height}))
+    for port in ("d", "s"):
+        layer, box = cell.ports[port]
+        assert layer == "met2"
+        assert box.height() == pytest.approx(RAIL_H if height is None else height)
