@@ -494,7 +494,7 @@ def bias_rows(sizes, wiring, placed_array, spine, floor):
     rb_low = wiring.rail_to(left_end(on_spot.port("s")[1]), rb_x)
     wiring.track("met3", rb_x, rb_low.bottom, rb_top.top)
     through([(on_spot, off_spot)], ("s",))
-    vcasc_pad = wiring.gate_to(cascode_spot.port("g")[1], vcasc_x, "met4")
+    vcasc_gate = cascode_spot.port("g")[1]
 
     # Between the switches: vbp from the first's drain, vss to the second's
     # drain and the first's gate
@@ -523,11 +523,19 @@ def bias_rows(sizes, wiring, placed_array, spine, floor):
 
     # Three met4 lines over the rows, from the bottom: vss and vcasc from
     # their spines, which end there, and vbp from the array's gate bus. The
-    # vdd spine ends below the lowest of them.
-    vcasc_y = vcasc_pad.bottom
+    # vdd spine ends below the lowest of them. vcasc runs at the cascode's
+    # gate, or higher on a met3 riser where a tall unit lifts the vdd spine.
+    vdd_top = max(box.top for box in links["vdd"])
+    vcasc_y = max(vcasc_gate.bottom, snap(vdd_top + SPACE + RAIL + SPACE))
+    if vcasc_y == vcasc_gate.bottom:
+        vcasc_pad = wiring.gate_to(vcasc_gate, vcasc_x, "met4")
+    else:
+        riser = wiring.gate_to(vcasc_gate, vcasc_x)
+        wiring.track("met3", vcasc_x, riser.bottom, vcasc_y + RAIL)
+        vcasc_pad = wiring.stack("met3", "met4", vcasc_x, vcasc_y)
     vss_y = snap(vcasc_y - RAIL - SPACE)
     vbp_y = snap(max(vcasc_y + RAIL + SPACE, max(extent_in(top, spot).top for spot in upper) - RAIL))
-    if max(box.top for box in links["vdd"]) + SPACE > vss_y:
+    if vdd_top + SPACE > vss_y:
         raise RoadbedError("the vdd spine reaches the vss line over the bias rows")
 
     wiring.rect("met4", spine["vcasc"], vcasc_y, ports["vcasc"].right, vcasc_y + RAIL)

@@ -13,7 +13,10 @@ block was built. The first review, "Design review of the first plan", found
 eleven faults. A second review of the plan and the specification filed three
 more cases. After the first primitives landed, "Layout review of the first
 primitives" found five faults that DRC, LVS and extraction cannot see, and
-"Review of the changed plan" five more. Each finding is listed below with its
+"Review of the changed plan" five more. The move of the blocks' sign-off to
+the capacitance extraction and the compact dac6 floorplan had a review of
+their own, "Review of the extraction choice and the dac6 floorplan", with
+five findings. Each finding is listed below with its
 failing case, its severity, the fix and the test or run that shows the fix. A
 row whose test is not built yet names the part that brings it, and its item
 stands on signoff/pending where the locked list has one.
@@ -89,11 +92,11 @@ most serious first, with the state of their cover in this repository.
        0.1 LSB, which is not rising, one just over it, which is, and a
        dead unit's +1e-5 LSB step, which is not; the static bench's post
        reads the step from the configuration's corner parameter. On the
-       dac6 schematic every code step rises at all five corners and in
-       40 of 40 samples (bias DAC datasheet, sections 6 and 7). The fault
-       binary_drain_via_removed comes with the DAC layout (step 5).
-       Pending: ``dac6:spec:monotonic_corners`` and
-       ``dac6:spec:monotonic_samples`` (no layout yet),
+       C-extracted dac6 every code step rises at all five corners and in
+       40 of 40 samples (bias DAC datasheet, sections 8 and 9), and the
+       rows monotonic_corners and monotonic_samples gate in its sign-off.
+       The fault binary_drain_via_removed, which edits the wired layout
+       only, is not planted yet. Pending:
        ``fault:binary_drain_via_removed``.
    * - 5
      - Halving W of one unit of eight gives a carry DNL on either side of
@@ -101,17 +104,19 @@ most serious first, with the state of their cover in this repository.
      - serious
      - The fault halves all eight sources of one unary segment, and the unit
        finger is at least 0.84 um.
-     - Partly built. The device check refuses a finger under the model's
+     - Built. The device check refuses a finger under the model's
        0.42 um minimum (tests/test_devices.py, w = 0.415 um). The fault
-       unary_w_halved comes with the DAC layout (step 5). Pending:
-       ``fault:unary_w_halved``.
+       unary_w_halved (tests/faults/unary_w_halved.patch) draws and
+       netlists every finger of segment u4 at half W, 2 um, and the dac6
+       sign-off catches it in spec:dnl_corners (bias DAC datasheet,
+       section 10).
    * - 6
      - A short made through the generator's own calls reaches both views,
        so LVS passes.
      - serious
      - Connectivity faults insert or remove raw shapes in the layout only.
-     - Not built. unary_gate_short comes with the DAC layout (step 5).
-       Pending: ``fault:unary_gate_short``.
+     - Not built. unary_gate_short edits the wired dac6 layout only and
+       is not planted yet. Pending: ``fault:unary_gate_short``.
    * - 7
      - Wildcard pending rows let a met row be listed again, so a
        regression could end SIGNOFF OPEN with CI green.
@@ -128,7 +133,9 @@ most serious first, with the state of their cover in this repository.
        built and met the row. The rows
        ``dac6:drc``, lvs, pex and faults and the same rows of tuneslice were
        dropped, because nothing fails under them while the cells have no
-       layout; their checks gate as soon as a layout is listed.
+       layout; their checks gate as soon as a layout is listed. The rows
+       ``dac6:spec:*`` and ``layout:dac6`` were dropped once the wired
+       dac6 met every row on its extracted netlist.
    * - 8
      - The DAC output inside the slice rests at the diode's Vgs, which cuts
        the full-code current by 4.6 % to 6.8 % while compliance still
@@ -160,12 +167,12 @@ most serious first, with the state of their cover in this repository.
      - minor
      - Each code is held only until the residue is below 0.01 LSB; the CI
        time of each step is recorded.
-     - Partly built. The static bench solves all 64 codes as one DC sweep,
-       each point started from the one before, so no code waits on a
-       transient, and code 31 is solved again from its own operating point
-       to check the sweep within 0.01 LSB. CI time budget, section 2,
-       records the time of each CI step, with the dac6 sign-off on the
-       schematic. Its time on the extracted netlist comes with step 5.
+     - Built. The static bench steps the code through the decoder under
+       d_cosim with a hold of 150 ns, set from the extracted block at
+       ff 85 C (row X2), and its post fails any code that has not settled
+       to 0.01 LSB in the first half of its hold. CI time budget, section
+       2, records the time of each CI step, with the dac6 sign-off on the
+       C-extracted block.
 
 3. Second review
 ----------------
@@ -223,10 +230,12 @@ decks and report are in studies/ (report: "Plan review cases", run with
      - Every configuration holds its rows at two more corners, ss_cold
        (ss, -40 C, high R and C) and ff_hot (ff, 85 C, low R and C), at
        1.08 V.
-     - Built. signoff/prims.toml, dac6.toml and tuneslice.toml list both
-       corners; the prims rows are met there (roadbed primitives, sections
-       14 and 15). The dac6 and tuneslice rows gate at them once built. Pending: ``crossings:run``,
-       until the blocks exist.
+     - Built for prims and dac6. signoff/prims.toml, dac6.toml and
+       tuneslice.toml list both corners; the prims rows are met there
+       (roadbed primitives, sections 14 and 15), and so are the dac6 rows
+       on its extracted netlist (bias DAC datasheet, section 8). The
+       tuneslice rows gate at them once built. Pending:
+       ``crossings:run``, until the slice exists.
 
 4. Layout review of the first primitives
 ----------------------------------------
@@ -324,27 +333,26 @@ state of their cover.
      - serious
      - iref sinks into an nfet_01v8 diode mirrored into the PMOS replica,
        and every bench checks vbp, vcasc and the LSB.
-     - Built on the schematic. ``make sizing`` finds the bias without
+     - Built. ``make sizing`` finds the bias without
        start aids at all five corners, and a supply ramp from 0 V ends
        within 1 mV and 0.1 % of it (Sizing study, section 3). Every dac6
        bench's post fails the run when vbp or vcasc leaves 0 V to vdd or
        the LSB is more than 20 % off 250 nA (tests/test_benchpost.py, vbp
-       at -0.01 V and at vdd + 0.01 V, an LSB 21 % off); the dac6
-       schematic passes it at all five corners (bias DAC datasheet,
-       section 6). Its run on the extracted netlist comes with step 5.
-       Pending: ``layout:dac6``.
+       at -0.01 V and at vdd + 0.01 V, an LSB 21 % off); the C-extracted
+       dac6 passes it at all five corners and in 40 of 40 samples (bias
+       DAC datasheet, sections 8 and 9).
    * - R2
      - With the trapezoidal method the output alternates between 22.4 and
        9.1 uA 10 us after a 0 to 63 step.
      - serious
      - method=gear in every transient bench, and a held code compared with
        an operating point.
-     - Built on the schematic. The dac6 settle bench runs with gear and
+     - Built. The dac6 settle bench runs with gear and
        compares the end of every held code with that code's operating
        point within 0.01 LSB, and the static bench compares code 31 of its
        sweep with its own operating point (tests/test_benchpost.py, a held
-       point just over 0.01 LSB off fails). Its run on the extracted
-       netlist comes with step 5. Pending: ``layout:dac6``.
+       point just over 0.01 LSB off fails). Both pass on the C-extracted
+       dac6 at all five corners (bias DAC datasheet, section 8).
    * - R3
      - Rule 2 as first written refused the user's own source_array call.
      - serious
@@ -373,7 +381,75 @@ state of their cover.
      - The variant is dropped.
      - None needed.
 
-6. Rules for parts not built yet
+6. Review of the extraction choice and the dac6 floorplan
+---------------------------------------------------------
+
+The five findings of "Review of the extraction choice and the dac6
+floorplan" are listed below with the state of their cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - X1
+     - The RC extraction keeps a resistor at every contact (51,234 on
+       array_p, 49,514 on the well and ring net), so a co-simulated static
+       run on it would take about 70 minutes.
+     - serious
+     - The blocks sign off on the C extraction; the array's IR drop is held
+       by the prims rows on the RC-extracted array_p, and the RC operating
+       points of dac6 are compared once outside CI.
+     - Built. signoff/dac6.toml takes parasitics = "c" with the reason in
+       a comment, and array_seg_copy in prims holds the RC array. One
+       DC sweep of every code on the RC-extracted dac6 (62,761 resistors)
+       at tt gave DNL and INL within 0.001 LSB of the C extraction's and
+       an LSB 0.47 % lower, under the 0.02 LSB that would need an
+       explanation (bias DAC datasheet, section 7).
+   * - X2
+     - On the C extraction the static bench fails its own 0.01 LSB settling
+       check with a 50 ns hold, at tt and at ff 85 C.
+     - serious
+     - The hold is set from the extracted block at ff 85 C, and the
+       0.01 LSB check stays.
+     - Built. The hold is 150 ns; the slowest code of the extracted block
+       settles in 56.5 ns (ff_hot) and every code passes the check at the
+       five corners and over 40 samples in the dac6 sign-off (bias DAC
+       datasheet, sections 6 and 8). The settle bench holds code 63 for
+       12 us, because the vbp tail left it 0.0109 LSB from its operating
+       point 3 us after the step at ff_hot.
+   * - X3
+     - A project row on signoff/pending for an RC difference is refused by
+       the lock, so CI would fail exactly when the comparison finds
+       something.
+     - moderate
+     - The RC comparison goes into the datasheet and this table, never
+       onto the pending list.
+     - Built. The comparison stands in the bias DAC datasheet, section 7,
+       and in row X1; signoff/pending holds no row for it.
+   * - X4
+     - Asking the stress check to pass on cascodes and switches conflicts
+       with their finger counts, and buys nothing.
+     - moderate
+     - Only devices that set a current or an offset form matched groups:
+       the array units with the vbp replica, and the iref mirror.
+     - Built. blocks/dac6.py records the array units with the replica's
+       four units as one group and says where it writes the groups that
+       cascodes and switches form none; ``make stress NAME=dac6`` passes
+       on the three groups, and tests/test_dac6.py checks the groups.
+   * - X5
+     - array_p in prims was fixed at 4/12 while dac6 takes its unit from
+       blocks/sizing.toml.
+     - minor
+     - array_p takes its unit from blocks/sizing.toml.
+     - Built. blocks/prims.py reads the unit with the reader of
+       blocks/dac6.py, and the prims sign-off runs its array rows on it.
+
+7. Rules for parts not built yet
 --------------------------------
 
 The second review sets the rules below for parts that later steps build.
@@ -390,7 +466,7 @@ Each stands in the reason of its pending row too.
   lies outside 1 LSB of its final value. Its check is tested on a ringing
   waveform as well as an RC step.
 
-7. Budgets of the plan
+8. Budgets of the plan
 ----------------------
 
 The matching and headroom budgets of roadbed architecture, sections 4.1
@@ -426,7 +502,7 @@ slice, at all five corners. The rows are listed below.
      - 0.061 V (ss -40 C)
      - Sizing study, section 5
 
-8. Other findings
+9. Other findings
 -----------------
 
 The second review's study found that the headroom table of roadbed

@@ -19,6 +19,23 @@ RENAME = "; give one of them its own name= when it is made, for example pair(...
 
 
 # ----------------------------------------------------------------------------
+# Reading a written GDS
+# ----------------------------------------------------------------------------
+
+def read_gds(path, error=RoadbedError):
+    """The layout of a GDS file; a missing or unreadable file raises error."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"GDS {path} is missing")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as fault:
+        raise error(f"GDS {path} cannot be read: {fault}") from None
+    return layout
+
+
+# ----------------------------------------------------------------------------
 # Netlist view
 # ----------------------------------------------------------------------------
 

@@ -12,9 +12,10 @@ import argparse
 import sys
 from pathlib import Path
 
-from klayout import db, lay
+from klayout import lay
 
 from . import tech
+from .cell import read_gds
 from .errors import RoadbedError
 
 # Layer, frame and fill colour, dither pattern (KLayout's numbering), bottom first
@@ -38,15 +39,9 @@ class PictureError(RoadbedError):
 
 def picture(gds, png, width):
     gds, png = Path(gds), Path(png)
-    if not gds.is_file():
-        raise PictureError(f"{gds} is missing")
     if not 100 <= width <= SIZE_LIMIT:
         raise PictureError(f"width {width} is outside 100 to {SIZE_LIMIT} pixels")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as fault:
-        raise PictureError(f"{gds} cannot be read: {fault}") from None
+    layout = read_gds(gds, PictureError)
     tops = layout.top_cells()
     if len(tops) != 1:
         raise PictureError(f"{gds} has {len(tops)} top cells, not one")

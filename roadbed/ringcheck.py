@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import checkrun, tech
+from .cell import read_gds
 from .errors import RoadbedError
 
 FORMAT = "roadbed ring rules 1"
@@ -286,15 +287,7 @@ def check_layer(cell, index, box, width):
 # ----------------------------------------------------------------------------
 
 def _read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise RingCheckError(f"GDS {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as fault:
-        raise RingCheckError(f"GDS {path} cannot be read: {fault}") from None
-    return layout
+    return read_gds(path, RingCheckError)
 
 
 def _ring_cell(layout, top, rule, gds, rules):

@@ -14,6 +14,7 @@ from pathlib import Path
 import klayout.db as db
 
 from . import checkrun, tech
+from .cell import read_gds
 from .errors import RoadbedError
 
 FORMAT = "roadbed stress rules 1"
@@ -204,15 +205,7 @@ def read_rules(path):
 # ----------------------------------------------------------------------------
 
 def _read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise StressCheckError(f"GDS {path} is missing")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as fault:
-        raise StressCheckError(f"GDS {path} cannot be read: {fault}") from None
-    return layout
+    return read_gds(path, StressCheckError)
 
 
 def _region(layout, cell, pair):

@@ -287,3 +287,24 @@ def test_odd_reference_fingers():
     sizes["reference"] = (model, w, l, 3)
     with pytest.raises(RoadbedError, match="fingers=3 must be even"):
         dac6_block.dac6(sizes)
+
+
+# ----------------------------------------------------------------------------
+# Other source units of the sizing study
+# ----------------------------------------------------------------------------
+
+def test_tall_unit_lifts_the_bias_lines():
+    """With the 6/12 unit the vdd spine rises past the cascode's gate, so vcasc leaves on a met3 riser."""
+    sizes = dac6_block.read_sizes()
+    sizes["source"] = (sizes["source"][0], 6, 12, 1)
+    cell = dac6_block.dac6(sizes)
+    assert sorted(cell.ports) == sorted(cell.subckt.ports)
+    assert cell.boundary.height() > dac6_block.dac6(dac6_block.read_sizes()).boundary.height()
+
+
+def test_narrow_array_refused():
+    """The 4/8 unit gives an array narrower than the segment columns, which the floorplan does not allow."""
+    sizes = dac6_block.read_sizes()
+    sizes["source"] = (sizes["source"][0], 4, 8, 1)
+    with pytest.raises(RoadbedError, match="the segment columns need .* more than the array"):
+        dac6_block.dac6(sizes)

@@ -38,20 +38,21 @@ The three configurations in signoff/ are listed below with their state.
 | Configuration | Generator | State |
 |---|---|---|
 | prims | blocks/prims.py | built; the primitive cells end SIGNOFF PASS |
-| dac6 | blocks/dac6.py | netlist built from the drawn cells, which are placed but not wired; its rows are held on the schematic and its sign-off ends SIGNOFF OPEN |
+| dac6 | blocks/dac6.py | built, wired and pinned; signed off on its C-extracted netlist at five corners and over 40 samples, where every row is met (SIGNOFF PASS); two of its four planted faults are not planted yet |
 | tuneslice | none yet | not built; its sign-off ends SIGNOFF OPEN |
 
-The DAC's datasheet, with its figures on the schematic at every corner and
-over mismatch, is in doc/dac6.rst. Its static bench steps the code through
+The DAC's datasheet, with its layout, its area and its extracted figures
+beside the schematic ones at every corner and over mismatch, is in
+doc/dac6.rst. Its static bench steps the code through
 the thermometer decoder (rtl/thermometer_decoder.v), which runs inside
 ngspice under d_cosim after Verilator has compiled it with a code counter
 (benches/code_sweep.v). The same RTL is compared in Icarus with a numpy
 model of the decoder at all 64 codes.
 
 Everything not met or not built yet stands on signoff/pending, one row each:
-the layouts of dac6 and tuneslice (`layout:dac6`, `layout:tuneslice`), their
-specification rows, the planted faults of the DAC and the slice, the 400-sample Monte Carlo and the
-runs at the crossing corners. A make target that needs a block's generator
+the layout of tuneslice (`layout:tuneslice`) and its specification rows,
+the two layout-only faults of the DAC and the fault of the slice, the
+400-sample Monte Carlo and the slice's runs at the crossing corners. A make target that needs a block's generator
 stops with one line that names the block and its pending row, and so do
 drc, lvs and pex of a block whose layout is not signed off yet.
 
@@ -134,8 +135,9 @@ any other name stops with the list of valid ones.
 | make cosim | builds the code counter and the decoder with Verilator through ngspice's vlnggen into build/cosim/code_sweep.so, for d_cosim; fails when the library is not written |
 | make ringcheck NAME=prims | the ring check on every ringed GDS listed in build/NAME.rings, without rebuilding; fails on an open or narrow ring |
 | make stress NAME=prims | the stress check on every GDS listed in build/NAME.stress, without rebuilding; fails when two devices of a matched group see unequal diffusion stress |
+| make picture NAME=dac6 | draws build/NAME.gds into doc/NAME_layout.png for the datasheet (roadbed/picture.py), without rebuilding |
 | make sizing | runs the sizing study and rewrites blocks/sizing.toml, doc/sizing.rst and its two plots; 4 min 37 s on six cores from a clean clone of commit 2f3996a (the operating-point tables are cached in build/sizing) |
-| make drc NAME=prims (also lvs, pex) | signoff run with --only for that check; stops with the block's layout row while its configuration has no layout (dac6) |
+| make drc NAME=prims (also lvs, pex) | signoff run with --only for that check; stops with the block's layout row while its configuration has no layout |
 | make bench NAME=dac6 CORNER=ss VDD=1.08 | signoff sim of every bench of the configuration at that corner and supply, with the mismatch samples of any row that has them |
 | make mc NAME=dac6 RUNS=40 SEED=7 VDD=1.08 | signoff sim with that many mismatch samples, that seed and that supply: of the static bench alone where there is one (dac6), then the yield summary of DNL, INL and monotonic; of every bench otherwise (prims) |
 | make mc-long RUNS=400 | make mc of every built block with seed 11 (LONG_SEED), which the sign-off does not use; names every block not built yet and exits 1 while one is missing |
