@@ -42,7 +42,7 @@ no_block    = $(NAME) has no generator yet (blocks/$(NAME).py); pending: $(call 
 no_layout   = $(NAME) has no layout to sign off yet (layout = "" in $(CONFIG)); pending: $(call pending_row,$(NAME))
 unsigned    = $(shell grep -qE '^layout *= *""' $(CONFIG) 2>/dev/null && echo yes)
 
-.PHONY: help name block drawn layout cosim ringcheck stress picture sizing drc lvs pex bench mc mc-long signoff test
+.PHONY: help name block drawn layout cosim ringcheck stress picture sizing loop drc lvs pex bench mc mc-long signoff test
 
 # ----------------------------------------------------------------------------
 # Help
@@ -61,6 +61,7 @@ help:
 	@echo "  make mc-long RUNS=400     Monte Carlo of every built block, seed $(LONG_SEED)"
 	@echo "  make signoff NAME=...     the whole signoff run"
 	@echo "  make sizing               sizing study, rewrites blocks/sizing.toml and doc/sizing.rst"
+	@echo "  make loop                 common-mode loop study, rewrites doc/cmloop.rst"
 	@echo "  make test                 the pytest suite, with the decoder in Icarus"
 	@echo "Configurations in signoff/:"
 	@$(foreach config,$(BUILT),printf '  %-10s built by blocks/%s.py\n' $(config) $(config);)
@@ -113,6 +114,9 @@ picture: drawn
 
 sizing:
 	$(PYTHON) -m roadbed.sizing $(BUILD)/sizing
+
+loop:
+	$(PYTHON) -m roadbed.sizing.loopstudy $(BUILD)/loop
 
 # ----------------------------------------------------------------------------
 # Sign-off

@@ -27,22 +27,25 @@ def supply_branch(name):
     return f"vb{name} vdd vdd_{name} 0"
 
 
+def dac_and_base(sizes, code, base_units):
+    """DAC bias and units at one code into its diode, and the base branch, each fed from its own supply node."""
+    d = dac.device
+    lines = dac.bias(sizes["dac"], supply="vdd_ref")
+    for k in range(63):
+        on, off = ("0", "vdd") if k < code else ("vdd", "0")
+        lines += dac.unit(f"u{k}", "iout", sizes["dac"], on=on, off=off, supply="vdd_dac")
+    lines += d("dd", "iout", "iout", "0", "0", "nfet_01v8", sizes["dac_diode"])
+    for k in range(base_units):
+        lines += dac.unit(f"bb{k}", "vbase", sizes["dac"], supply="vdd_base")
+    lines += d("bd", "vbase", "vbase", "0", "0", "nfet_01v8", sizes["base_diode"])
+    return lines
+
+
 def netlist(sizes, code):
     """Bias, DAC, mirror, pair, loads and vcm replica at one code."""
     d = dac.device
     lines = [supply_branch(name) for name in ("ref", "dac", "base", "load", "replica")]
-
-    # DAC bias and units, each branch fed from its own supply node
-    lines += dac.bias(sizes["dac"], supply="vdd_ref")
-    for k in range(63):
-        on, off = ("0", "vdd") if k < code else ("vdd", "0")
-        lines += dac.unit(f"u{k}", "iout", sizes["dac"], on=on, off=off, supply="vdd_dac")
-
-    # DAC diode and base branch
-    lines += d("dd", "iout", "iout", "0", "0", "nfet_01v8", sizes["dac_diode"])
-    for k in range(sizes["base_units"]):
-        lines += dac.unit(f"bb{k}", "vbase", sizes["dac"], supply="vdd_base")
-    lines += d("bd", "vbase", "vbase", "0", "0", "nfet_01v8", sizes["base_diode"])
+    lines += dac_and_base(sizes, code, sizes["base_units"])
 
     # tails, pair and loads
     for side in ("a", "b"):

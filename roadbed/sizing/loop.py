@@ -1,0 +1,585 @@
+# ============================================================================
+# loop.py    Two-path common-mode loop decks on the slice outputs
+# ============================================================================
+
+import math
+import re
+from dataclasses import asdict
+from pathlib import Path
+
+import numpy as np
+
+from .. import cmloop, tech
+from . import candidates, dac, spice, study
+from .candidates import place
+from .slice import CM, supply_branch
+from .spice import SpiceError
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+# Parts are (model, w, l, fingers). A string is STRING_SERIES mirror units in
+# series on vbase, 0.1 uA each.
+
+STRING_SERIES = 5
+
+# fast path
+FAST = {
+    "sense":      ("nfet_01v8_lvt", 1, 2, 1),
+    "sa_diode":   ("pfet_01v8_lvt", 4, 1, 1),
+    "sb_diode":   ("pfet_01v8_lvt", 8, 1, 1),
+    "tail":       14,
+    "sink":       7,
+    "controlled": 2,
+}
+
+# slow path
+SLOW = {
+    "pair":      ("nfet_01v8_lvt", 4,     2, 1),
+    "mirror":    ("pfet_01v8_lvt", 2,     4, 1),
+    "capacitor": ("nfet_01v8_lvt", 5,     5, 4),
+    "vbl_diode": ("pfet_01v8_lvt", 4,     1, 1),
+    "trim":      ("nfet_01v8",     1,     4, 1),
+    "tail":      1,
+    "sink":      4,
+}
+
+# preset at enable
+PRESET = {
+    "units":   8,
+    "switch":  (1, 2, 1),
+    "replica": ("nfet_01v8",     1, 4,   4),
+    "gate_n":  ("nfet_01v8",     1, 0.5, 1),
+    "gate_p":  ("pfet_01v8_lvt", 1, 0.5, 1),
+    "time":    0.5e-6,
+}
+
+# vcm filter: a pfet in its linear region from vcm and a MOS capacitor, so
+# that the sense gates couple no signal into vcm. A transmission gate
+# shorts the pfet while enable presets the slow path.
+FILTER = {
+    "resistor":  ("pfet_01v8_lvt", 0.84, 4,   1),
+    "capacitor": ("nfet_01v8",     5,    5,   4),
+    "switch_n":  ("nfet_01v8",     1,    0.5, 1),
+    "switch_p":  ("pfet_01v8_lvt", 1,    0.5, 1),
+}
+
+# Round 5's loop as the probe built it; a design is this dict with changes
+ROUND5 = {"fast": FAST, "slow": SLOW, "preset": PRESET, "filter": None, "split_fast": False}
+
+
+def design_of(changes=None):
+    """ROUND5 with changes, each either a whole value or a dict merged into that part."""
+    design = {key: dict(value) if isinstance(value, dict) else value for key, value in ROUND5.items()}
+    for key, value in (changes or {}).items():
+        if key not in design:
+            raise SpiceError(f"loop design has no part {key!r}")
+        if isinstance(design[key], dict) and isinstance(value, dict):
+            unknown = set(value) - set(design[key])
+            if unknown:
+                raise SpiceError(f"loop part {key} has no {', '.join(sorted(unknown))}")
+            design[key].update(value)
+        else:
+            design[key] = value
+    return design
+
+
+def whole(design):
+    """A design as design_of returns it, from None, a changes dict or a whole design."""
+    if isinstance(design, dict) and set(design) == set(ROUND5):
+        return design
+    return design_of(design)
+
+
+# ----------------------------------------------------------------------------
+# Benches and figures
+# ----------------------------------------------------------------------------
+
+SPLIT_INDUCTANCE = 1e3         # differential dc path, open at the loop frequencies
+HOLD_INDUCTANCE  = 1e9         # trim gate fed its dc with the slow path held
+HOLD_CAPACITANCE = 1.0
+SPLITS           = ("inductor", "damping")
+AC_POINTS        = 20          # a decade
+AC_START         = {"fast": 1e2, "slow": 1e0}
+AC_STOP          = 1e10
+START_STEP       = 5e-9
+START_STOP       = 6e-6
+START_OBSERVE    = 1e-6        # run kept after the last exit from the band
+STEP_AT          = 0.5e-6
+STEP_STOP        = 5e-6
+STEP_CURRENT     = 5e-8
+REFERENCE_STEP   = 2e-3
+SIGNAL_PEAK      = 0.05
+BAND             = 0.02
+BRANCH_MATCH     = 1e-4
+LOOP_BRANCHES    = ("loop", "slow")
+
+# Tian breaks: return, gate, source
+BREAKS = {"fast": ("v(sb)", "v(vcmfb)", "i(vprobe)"),
+          "slow": ("v(vn)", "v(vtg)", "i(vrprobe)")}
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def strings(name, drain, gate, unit, count, series=STRING_SERIES):
+    """count strings of series mirror units from drain to ground; a string acts as one unit series times as long."""
+    w, l = unit
+    lines = []
+    for k in range(count):
+        nodes = [drain] + [f"{name}s{k}n{j}" for j in range(1, series)] + ["0"]
+        for j in range(series):
+            lines.append(f"x{name}f{k}s{j} {nodes[j]} {gate} {nodes[j + 1]} 0 {tech.PREFIX}nfet_01v8 w={w:g} l={l:g}")
+    return lines
+
+
+def load_gates(candidate, design=None):
+    """The controlled load fingers take their gate from vcmfb (sb through the fast break), the rest from vbl."""
+    fast = whole(design)["fast"]
+    fingers = candidates.candidate_of(candidate)["load"][3]
+    return ["vcmfb"] * fast["controlled"] + ["vbl"] * (fingers - fast["controlled"])
+
+
+def loop_lines(sizes, candidate, design=None, fast_reference=None):
+    """The loop's own devices: fast path, slow path, preset and vcm filter, kit MOS devices only.
+
+    fast_reference puts the fast path's vcm-side gates on another node, for a
+    step of the reference.
+    """
+    design = whole(design)
+    fast, slow, preset = design["fast"], design["slow"], design["preset"]
+    unit = candidates.mirror_unit(candidate)
+    reference = "vcmf" if design["filter"] else "vcm"
+    sensed = fast_reference or reference
+
+    # fast path, on one tail or a tail a side
+    if design["split_fast"]:
+        if fast["tail"] % 2:
+            raise SpiceError(f"a split fast tail needs an even string count, not {fast['tail']}")
+        lines = place("sna", "sa", "outa", "csa", "0", fast["sense"])
+        lines += place("sra", "sb", sensed, "csa", "0", fast["sense"])
+        lines += place("snb", "sa", "outb", "csb", "0", fast["sense"])
+        lines += place("srb", "sb", sensed, "csb", "0", fast["sense"])
+        lines += strings("st", "csa", "vbase", unit, fast["tail"] // 2)
+        lines += strings("sv", "csb", "vbase", unit, fast["tail"] // 2)
+    else:
+        lines = place("sna", "sa", "outa", "cs", "0", fast["sense"])
+        lines += place("snb", "sa", "outb", "cs", "0", fast["sense"])
+        lines += place("sra", "sb", sensed, "cs", "0", fast["sense"])
+        lines += place("srb", "sb", sensed, "cs", "0", fast["sense"])
+        lines += strings("st", "cs", "vbase", unit, fast["tail"])
+    lines += place("pa", "sa", "sa", "vdd_loop", "vdd_loop", fast["sa_diode"])
+    lines += place("pb", "sb", "sb", "vdd_loop", "vdd_loop", fast["sb_diode"])
+    lines += strings("xs", "sb", "vbase", unit, fast["sink"])
+
+    # slow path amplifier
+    lines += place("ua", "vn", "outa", "co", "0", slow["pair"])
+    lines += place("ub", "vn", "outb", "cob", "0", slow["pair"])
+    lines += place("uc", "od", reference, "co", "0", slow["pair"])
+    lines += place("ud", "od", reference, "cob", "0", slow["pair"])
+    lines += place("um", "od", "od", "vdd_slow", "vdd_slow", slow["mirror"])
+    lines += place("un", "vn", "od", "vdd_slow", "vdd_slow", slow["mirror"])
+    lines += strings("ut", "co", "vbase", unit, slow["tail"])
+    lines += strings("uu", "cob", "vbase", unit, slow["tail"])
+    lines += place("cn", "0", "vn", "0", "0", slow["capacitor"])
+
+    # vbl diode and sinks
+    lines += place("bl", "vbl", "vbl", "vdd_slow", "vdd_slow", slow["vbl_diode"])
+    lines += strings("bs", "vbl", "vbase", unit, slow["sink"])
+    lines += place("ka", "vbl", "vtg", "0", "0", slow["trim"])
+
+    # preset at enable
+    gated = dict(sizes["dac"], switch=preset["switch"])
+    for k in range(preset["units"]):
+        lines += dac.unit(f"pu{k}", "vpre", gated, on="enb", off="vdd", supply="vdd_slow")
+    lines += place("pz", "vpre", "vpre", "0", "0", preset["replica"])
+    lines += place("wn", "vn", "en", "vpre", "0", preset["gate_n"])
+    lines += place("wp", "vn", "enb", "vpre", "vdd_slow", preset["gate_p"])
+
+    # vcm filter for the sense gates
+    if design["filter"]:
+        lines += place("vfr", "vcmf", "0", "vcm", "vdd_loop", design["filter"]["resistor"])
+        lines += place("vfc", "0", "vcmf", "0", "0", design["filter"]["capacitor"])
+        lines += place("vfn", "vcmf", "en", "vcm", "0", design["filter"]["switch_n"])
+        lines += place("vfp", "vcmf", "enb", "vcm", "vdd_loop", design["filter"]["switch_p"])
+    return lines
+
+
+def bench_lines(candidate, split="inductor", design=None):
+    """Filter load on the outputs: floating Cm, a following slice and the differential dc path."""
+    if split not in SPLITS:
+        raise SpiceError(f"split {split!r} is not one of {', '.join(SPLITS)}")
+
+    # floating Cm, following slice
+    lines = [f"cfilter outa outb {CM:g}"]
+    following = {tail: "n" + tail for tail in candidates.tails(candidate)}
+    following.update(outa="vnext", outb="vnext", ga="outa", gb="outb")
+    lines += candidates.core_lines(candidate, prefix="n", rename=following, loads=False)
+    lines.append("evnext vnext 0 vcm 0 1")
+
+    # differential dc path
+    if split == "inductor":
+        lines.append(f"lsplit outa outb {SPLIT_INDUCTANCE:g}")
+    else:
+        damping = {tail: "d" + tail for tail in candidates.tails(candidate)}
+        damping.update(ga="outa", gb="outb")
+        lines.append(supply_branch("damping"))
+        lines += candidates.core_lines(candidate, prefix="d", rename=damping, gates=load_gates(candidate, design),
+                                       supply="vdd_damping")
+    return lines
+
+
+def break_lines(bench):
+    """0 V sources at the two breaks; tian drives them, fast holds the trim gate for ac."""
+    if bench == "dc":
+        return ["vprobe vcmfb sb dc 0", "vrprobe vtg vn dc 0"]
+    fast = ["vprobe vcmfb sb dc 0 ac 1", "iprobe 0 sb dc 0 ac 0"]
+    if bench == "tian":
+        return fast + ["vrprobe vtg vn dc 0 ac 0", "irprobe 0 vn dc 0 ac 0"]
+    if bench == "fast":
+        return fast + [f"lopen vtg vn {HOLD_INDUCTANCE:g}", f"copen vtg 0 {HOLD_CAPACITANCE:g}"]
+    raise SpiceError(f"bench {bench!r} is not dc, tian or fast")
+
+
+def netlist(sizes, candidate, code, bench="dc", split="inductor", design=None, fast_reference=None):
+    """Slice with its load fingers split between the paths, the loop, the filter load and the breaks."""
+    lines = candidates.slice_lines(sizes, code, candidate, gates=load_gates(candidate, design))
+    lines += [supply_branch(name) for name in LOOP_BRANCHES]
+    lines += loop_lines(sizes, candidate, design, fast_reference)
+    lines += bench_lines(candidate, split, design)
+    lines += break_lines(bench)
+    return lines
+
+
+# ----------------------------------------------------------------------------
+# Deck pieces
+# ----------------------------------------------------------------------------
+
+def corner(name):
+    """(process, temp, vdd) of one of the study's corners."""
+    corner_set = study.corners()
+    if name not in corner_set:
+        raise SpiceError(f"corner {name!r} is not one of {', '.join(corner_set)}")
+    return corner_set[name]
+
+
+def header(title, candidate, corner_name, code, seed):
+    """Title, models (the mismatch section with a seed), temperature and vdd."""
+    process, temp, vdd = corner(corner_name)
+    if seed is not None and (isinstance(seed, bool) or not isinstance(seed, int) or seed < 1):
+        raise SpiceError(f"seed {seed!r} is not a whole number from 1")
+    lines = [f"* {title}, {candidate} {corner_name} code {code}" + (f" seed {seed}" if seed is not None else ""),
+             spice.library(process, mismatch=seed is not None), f".temp {temp}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines + [f"vdd vdd 0 {vdd:g}"]
+
+
+def enable(vdd, preset_time=None):
+    """en high for preset_time from t = 0 and low after, or low throughout."""
+    if preset_time is None:
+        return ["ven en 0 0", f"venb enb 0 {vdd:g}"]
+    end, off = preset_time, preset_time + 1e-9
+    return [f"ven en 0 pwl(0 {vdd:g} {end:g} {vdd:g} {off:g} 0)",
+            f"venb enb 0 pwl(0 0 {end:g} 0 {off:g} {vdd:g})"]
+
+
+def deck_text(lines):
+    return "\n".join(lines) + "\n"
+
+
+def sizes_or_study(sizes):
+    return sizes if sizes is not None else candidates.study_sizes()
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+def devices(lines):
+    """(instance, model, drain, gate) of each kit MOS line, instance without its x."""
+    found = []
+    for line in lines:
+        fields = line.split()
+        if fields[0].startswith("x") and len(fields) > 5 and fields[5].startswith(tech.PREFIX):
+            found.append((fields[0][1:], fields[5][len(tech.PREFIX):], fields[1], fields[2]))
+    return found
+
+
+def watched(candidate):
+    """Slice devices driven by the loop or next to it: a load finger of each path, an input and a tail."""
+    part = candidates.candidate_of(candidate)
+    first_input = candidates.inputs(candidate)[0]
+    tail = "td0f0" if "tail_dac" in part else "tb0f0"
+    return [("ldaf0", part["load"][0]), (f"ldaf{part['load'][3] - 1}", part["load"][0]),
+            (f"{first_input[0]}f0", first_input[4][0]), (tail, part["tail_base"][0])]
+
+
+def op_values(sizes, candidate, design=None, split="inductor"):
+    """(name, expression) of every figure the op deck prints."""
+    design = whole(design)
+    tails = ["csa", "csb"] if design["split_fast"] else ["cs"]
+    nodes = ["outa", "outb", "vcm", "sa", "sb", "vbl", "vn", "od", *tails, "co", "cob", "vbase"]
+    if "follower" in candidates.candidate_of(candidate):
+        nodes.append("vgate")
+    values = [(node, f"v({node})") for node in nodes]
+    values += [("cm_error", "0.5 * (v(outa) + v(outb)) - v(vcm)"), ("i_vdd", "abs(i(vdd))")]
+    values += [(f"i_{name}", f"abs(i(vb{name}))") for name in candidates.branches(candidate) + LOOP_BRANCHES]
+    if split == "damping":
+        values.append(("i_damping", "abs(i(vbdamping))"))
+    values.append(("i_trim", f"abs({spice.vector(design['slow']['trim'][0], 'kaf0', 'id')})"))
+    own = [(name, model) for name, model, _, _ in devices(loop_lines(sizes, candidate, design))]
+    for name, model in own + watched(candidate):
+        values += [(f"vds_{name}", f"abs({spice.vector(model, name, 'vds')})"),
+                   (f"vdsat_{name}", f"abs({spice.vector(model, name, 'vdsat')})")]
+    return values
+
+
+def op_deck(candidate, corner_name, code, seed=None, split="inductor", sizes=None, design=None):
+    """Operating point with the loop closed; every figure on a VALUE line."""
+    sizes = sizes_or_study(sizes)
+    vdd = corner(corner_name)[2]
+    lines = [*header("two-path common-mode loop operating point", candidate, corner_name, code, seed),
+             *netlist(sizes, candidate, code, "dc", split, design), *enable(vdd), ".control", "op"]
+    for name, expression in op_values(sizes, candidate, design, split):
+        lines += [f"let {name} = {expression}", f"echo VALUE {name} $&{name}"]
+    return deck_text(lines + ["quit", ".endc", ".end"])
+
+
+def read_values(stdout, names, where="op"):
+    """{name: value} of the VALUE lines; every name once, every value finite."""
+    found = {}
+    for line in stdout.splitlines():
+        fields = line.split()
+        if not fields or fields[0] != "VALUE":
+            continue
+        if len(fields) != 3:
+            raise SpiceError(f"{where}: garbled VALUE line {line!r}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            raise SpiceError(f"{where}: {fields[1]} is not a number: {fields[2]!r}") from None
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}: {fields[1]} is not finite: {fields[2]!r}")
+        if fields[1] in found:
+            raise SpiceError(f"{where}: {fields[1]} printed twice")
+        found[fields[1]] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SpiceError(f"{where}: {len(missing)} figures missing from the ngspice output, first {missing[0]}")
+    return found
+
+
+def op_figures(stdout, candidate, sizes=None, where="op", design=None, split="inductor"):
+    """Figures of an op run: cm error, currents, and each device's Vds less Vdsat.
+
+    i_slice is the current into vdd less the damping cell's, which belongs
+    to the next slice of the biquad.
+    """
+    sizes = sizes_or_study(sizes)
+    row = read_values(stdout, [name for name, _ in op_values(sizes, candidate, design, split)], where)
+    branches = candidates.branches(candidate) + LOOP_BRANCHES + (("damping",) if split == "damping" else ())
+    total = sum(row[f"i_{name}"] for name in branches)
+    if abs(total / row["i_vdd"] - 1) > BRANCH_MATCH:
+        raise SpiceError(f"{where}: branch currents add to {total:.6g} A, vdd carries {row['i_vdd']:.6g} A")
+    row["i_slice"] = row["i_vdd"] - row.get("i_damping", 0.0)
+    row["offset"] = row["outa"] - row["outb"]
+    row["i_paths"] = row["i_loop"] + row["i_slow"]
+
+    # strings by their top unit; diodes, capacitors and the preset left out
+    own = devices(loop_lines(sizes, candidate, design))
+    row["margins"] = {name: row[f"vds_{name}"] - row[f"vdsat_{name}"] for name, *_ in own}
+    row["margins"].update({name: row[f"vds_{name}"] - row[f"vdsat_{name}"] for name, _ in watched(candidate)})
+    driven = [name for name, _, drain, gate in own
+              if drain != gate and not name.startswith(("cn", "pu", "pz", "wn", "wp", "vf"))
+              and not re.search(r"f\d+s[1-9]\d*$", name)]
+    driven += [name for name, _ in watched(candidate)]
+    worst = min(driven, key=row["margins"].get)
+    row["worst_device"], row["worst_margin"] = worst, row["margins"][worst] - SIGNAL_PEAK
+    return row
+
+
+# ----------------------------------------------------------------------------
+# Loop gains
+# ----------------------------------------------------------------------------
+# Tian's two injections at each break, a series voltage and a shunt current
+# into the return side, with the other path closed.
+
+def ac_runs(path):
+    """Voltage and current injection at one break, each written by wrdata."""
+    source = {"fast": ("vprobe", "iprobe"), "slow": ("vrprobe", "irprobe")}[path]
+    drive, gate, current = BREAKS[path]
+    sweep = f"ac dec {AC_POINTS} {AC_START[path]:g} {AC_STOP:g}"
+    return [f"alter {source[0]} acmag=1", sweep, f"wrdata {path}_voltage.txt {drive} {gate}",
+            f"alter {source[0]} acmag=0", f"alter {source[1]} acmag=1", sweep,
+            f"wrdata {path}_current.txt {current}", f"alter {source[1]} acmag=0"]
+
+
+def tian_deck(candidate, corner_name, code, seed=None, split="inductor", slow="closed", sizes=None, design=None):
+    """Both breaks with the other path closed; slow="held" takes the fast path alone, its trim gate held for ac."""
+    sizes = sizes_or_study(sizes)
+    vdd = corner(corner_name)[2]
+    if slow not in ("closed", "held"):
+        raise SpiceError(f"slow {slow!r} is not closed or held")
+    bench, paths = ("tian", ("fast", "slow")) if slow == "closed" else ("fast", ("fast",))
+    title = "two-path common-mode loop gains" if slow == "closed" else "fast path loop gain, slow path held"
+    lines = [*header(title, candidate, corner_name, code, seed),
+             *netlist(sizes, candidate, code, bench, split, design), *enable(vdd),
+             ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for path in paths:
+        lines += ac_runs(path)
+    return deck_text(lines + ["quit", ".endc", ".end"])
+
+
+def loop_gain(folder, path):
+    """Frequency and return ratio of one path from the two wrdata files of a Tian run."""
+    drive, gate, current = BREAKS[path]
+    try:
+        freq, voltage = cmloop.read_ac(Path(folder) / f"{path}_voltage.txt", [drive, gate])
+        freq_current, injected = cmloop.read_ac(Path(folder) / f"{path}_current.txt", [current])
+    except cmloop.LoopError as fault:
+        raise SpiceError(f"{path} path: {fault}") from None
+    if len(freq) != len(freq_current) or not np.allclose(freq, freq_current, rtol=1e-9):
+        raise SpiceError(f"{folder}: the {path} voltage and current runs differ in frequency")
+    if np.any(voltage[gate] == 0) or np.any(injected[current] == 0):
+        raise SpiceError(f"{folder}: the {path} injection reads 0 at some frequency")
+    a = -voltage[drive] / voltage[gate]
+    b = -(1 + injected[current]) / injected[current]
+    return freq, cmloop.tian(a, b)
+
+
+def stability(folder, path):
+    """dc_gain_db, ugf_hz, phase_margin_deg and peak_db of one path."""
+    freq, gain = loop_gain(folder, path)
+    try:
+        return asdict(cmloop.loop_figures(freq, gain))
+    except cmloop.LoopError as fault:
+        raise SpiceError(f"{folder}, {path} path: {fault}") from None
+
+
+# ----------------------------------------------------------------------------
+# Transients
+# ----------------------------------------------------------------------------
+
+def read_tran(path, columns):
+    """Time and the named real columns of a tran wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0][0] != "time":
+        raise SpiceError(f"{path}: no header of time and vector names")
+    names = lines[0]
+    for name in columns:
+        if name not in names:
+            raise SpiceError(f"{path}: no column {name}, the header holds {' '.join(names)}")
+    try:
+        table = np.array([[float(word) for word in line] for line in lines[1:]])
+    except ValueError as fault:
+        raise SpiceError(f"{path} is garbled: {fault}") from None
+    if table.ndim != 2 or len(table) < 2 or table.shape[1] != len(names) or not np.isfinite(table).all():
+        raise SpiceError(f"{path}: {len(lines) - 1} rows that do not fill the {len(names)} columns with numbers")
+    return table[:, 0], {name: table[:, names.index(name)] for name in columns}
+
+
+def start_deck(candidate, corner_name, code, seed=None, start="low", preset=True, discharged=False,
+               split="inductor", sizes=None, design=None):
+    """Outputs held at a rail for the initial operating point and released at t = 0, when enable starts the preset."""
+    sizes = sizes_or_study(sizes)
+    vdd = corner(corner_name)[2]
+    if start not in ("low", "high"):
+        raise SpiceError(f"start {start!r} is not low or high")
+    level = 0.0 if start == "low" else vdd
+    design = whole(design)
+    capacitors = ["vn", "vcmf"] if design["filter"] else ["vn"]
+    held = [f"v(outa)={level:g}", f"v(outb)={level:g}"] + ([f"v({node})=0" for node in capacitors] if discharged else [])
+    title = f"common-mode start-up from {start}" + (", preset" if preset else "") + (", vn discharged" if discharged else "")
+    lines = [*header(title, candidate, corner_name, code, seed),
+             *netlist(sizes, candidate, code, "dc", split, design),
+             *enable(vdd, design["preset"]["time"] if preset else None),
+             f".ic {' '.join(held)}", ".options method=gear reltol=1e-4",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran {START_STEP:g} {START_STOP:g}",
+             "let error = 0.5 * (v(outa) + v(outb)) - v(vcm)", "let split = v(outa) - v(outb)",
+             "wrdata start.txt error split", "quit", ".endc", ".end"]
+    return deck_text(lines)
+
+
+def start_figures(folder):
+    """Last exit from the band around vcm, and the final error and split."""
+    times, columns = read_tran(Path(folder) / "start.txt", ("error", "split"))
+    try:
+        settle = cmloop.start_time(times, columns["error"], BAND, START_OBSERVE)
+    except cmloop.LoopError as fault:
+        raise SpiceError(f"{folder}: {fault}") from None
+    return {"settle": settle, "final_error": float(columns["error"][-1]), "final_split": float(columns["split"][-1]),
+            "lowest_error": float(columns["error"].min()), "highest_error": float(columns["error"].max())}
+
+
+def step_deck(candidate, corner_name, code, seed=None, current=STEP_CURRENT, split="inductor", sizes=None,
+              design=None):
+    """A common-mode current step into both outputs at STEP_AT."""
+    sizes = sizes_or_study(sizes)
+    vdd = corner(corner_name)[2]
+    lines = [*header("common-mode current step", candidate, corner_name, code, seed),
+             *netlist(sizes, candidate, code, "dc", split, design), *enable(vdd),
+             f"istepa 0 outa dc 0 pulse(0 {current:g} {STEP_AT:g} 1n 1n 1 2)",
+             f"istepb 0 outb dc 0 pulse(0 {current:g} {STEP_AT:g} 1n 1n 1 2)",
+             ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 1n {STEP_STOP:g} 0 1n",
+             "let common = 0.5 * (v(outa) + v(outb))", "let error = common - v(vcm)",
+             "wrdata step.txt common error", "quit", ".endc", ".end"]
+    return deck_text(lines)
+
+
+def reference_deck(candidate, corner_name, code, step=REFERENCE_STEP, split="inductor", sizes=None, design=None):
+    """A step of the fast path's reference with the slow path held: the output common mode follows T/(1 + T)."""
+    sizes = sizes_or_study(sizes)
+    vdd = corner(corner_name)[2]
+    reference = "vcmf" if whole(design)["filter"] else "vcm"
+    lines = [*header("fast path reference step, slow path held", candidate, corner_name, code, None),
+             *netlist(sizes, candidate, code, "fast", split, design, fast_reference="vcmr"), *enable(vdd),
+             f"vrefstep vcmr {reference} dc 0 pulse(0 {step:g} {STEP_AT:g} 1n 1n 1 2)",
+             ".options method=gear reltol=1e-6 abstol=1e-15 vntol=1e-9",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.2n {STEP_STOP:g} 0 0.2n",
+             "let common = 0.5 * (v(outa) + v(outb))", "wrdata step.txt common", "quit", ".endc", ".end"]
+    return deck_text(lines)
+
+
+def step_figures(folder):
+    """Peak excursion of the output common mode after the step, its final change, and the recovery.
+
+    The slow path integrates the step away, so the recovery is the last exit
+    from a tenth of the peak around the final level.
+    """
+    times, columns = read_tran(Path(folder) / "step.txt", ("common", "error"))
+    common = columns["common"]
+    after = times > STEP_AT
+    if not after.any() or after.all():
+        raise SpiceError(f"{folder}: the run does not span the step at {STEP_AT:g} s")
+    before = common[~after][-1]
+    excursion = common[after] - before
+    peak = int(np.argmax(np.abs(excursion)))
+    try:
+        recovery = cmloop.start_time(times[after], common[after] - common[-1], 0.1 * abs(excursion[peak]), 0)
+    except cmloop.LoopError as fault:
+        raise SpiceError(f"{folder}: {fault}") from None
+    return {"peak": float(excursion[peak]), "peak_time": float(times[after][peak] - STEP_AT),
+            "change": float(common[-1] - before), "recovery": recovery - STEP_AT,
+            "final_error": float(columns["error"][-1])}
+
+
+# ----------------------------------------------------------------------------
+# One point
+# ----------------------------------------------------------------------------
+
+def measure(candidate, corner_name, code, folder, seed=None, split="inductor", sizes=None, design=None):
+    """Operating point and both loop gains of one point, run in folder/op and folder/tian."""
+    sizes = sizes_or_study(sizes)
+    folder = Path(folder)
+    stdout = spice.run(op_deck(candidate, corner_name, code, seed, split, sizes, design), folder / "op")
+    row = op_figures(stdout, candidate, sizes, str(folder / "op"), design, split)
+    spice.run(tian_deck(candidate, corner_name, code, seed, split, sizes=sizes, design=design), folder / "tian")
+    row["fast"] = stability(folder / "tian", "fast")
+    row["slow"] = stability(folder / "tian", "slow")
+    return row

@@ -1,0 +1,205 @@
+# ============================================================================
+# loopstudy.py    Common-mode loop study: attempts, corners and samples
+# ============================================================================
+"""Usage: python -m roadbed.sizing.loopstudy [BUILD]   (make loop)
+
+Runs every attempt of the common-mode loop at the study's five corners and
+codes 0 and 63, then the chosen loop's current steps and mismatch samples,
+and writes doc/cmloop.rst from the results. Runs and results.json stay in
+BUILD (build/loop).
+"""
+
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from .. import cmloop
+from . import loop, spice, study
+from .spice import SpiceError
+
+CODES = (0, 63)
+SAMPLE_CORNERS = ("tt", "ff_hot")
+SAMPLES = 40
+CM_LIMIT_MV = 20.0             # cm_error, locked
+START_LIMIT_US = 2.0           # cm_start, locked
+SUPPLY_LIMIT_UA = 50.0         # supply, locked
+MARGIN_GOAL_DEG = 45.0         # phase margin, the study's goal
+STARTS = (("low", False), ("high", False), ("low", True), ("high", True))
+
+FILTER = {"filter": loop.FILTER}
+SPLIT = {"split_fast": True}
+MIRROR = {"slow": {"mirror": ("pfet_01v8_lvt", 4, 4, 1)}}
+WIDE = {"fast": {"tail": 20, "sink": 4}}
+RANGE = {"fast": {"tail": 18, "sink": 5}}
+LOOP = {**FILTER, **SPLIT, **MIRROR, **RANGE}
+
+# ----------------------------------------------------------------------------
+# Attempts
+# ----------------------------------------------------------------------------
+# Each is measured on the study's decks, each adding its change to the one
+# above; the last of a candidate that meets every row is chosen. The probe's
+# earlier loops are cited in the view.
+
+ATTEMPTS = (
+    {"name": "round5", "candidate": "e14p", "split": "inductor", "changes": {},
+     "change": "round 5's loop as the probe built it"},
+    {"name": "filtered", "candidate": "e14p", "split": "inductor", "changes": {**FILTER, **SPLIT},
+     "change": "vcm filter for the sense gates, shorted at enable; a fast tail a side"},
+    {"name": "mirror", "candidate": "e14p", "split": "inductor", "changes": {**FILTER, **SPLIT, **MIRROR},
+     "change": "slow mirror 4/4, for the vcm-side input's margin at ss_cold"},
+    {"name": "wide", "candidate": "e14p", "split": "inductor", "changes": {**FILTER, **SPLIT, **MIRROR, **WIDE},
+     "change": "fast tail 2.0 uA and sink 0.4 uA, a range of 1.43 fingers a side"},
+    {"name": "range", "candidate": "e14p", "split": "inductor", "changes": LOOP,
+     "change": "fast tail 1.8 uA and sink 0.5 uA, a range of 1.29 fingers a side"},
+    {"name": "chosen", "candidate": "e14p", "split": "damping", "changes": LOOP,
+     "change": "the range loop with the damping cell as the differential dc path"},
+)
+
+
+def chosen(attempts):
+    """The last attempt of each candidate that meets every row, by candidate."""
+    found = {}
+    for attempt in attempts:
+        if not attempt["misses"]:
+            found[attempt["candidate"]] = attempt["name"]
+    return found
+
+
+# ----------------------------------------------------------------------------
+# One point
+# ----------------------------------------------------------------------------
+
+def point(attempt, corner, code, folder, seed=None, starts=True):
+    """Operating point, both loop gains and, unless left out, the four start-up runs of one point."""
+    candidate, split, design = attempt["candidate"], attempt["split"], attempt["changes"]
+    row = loop.measure(candidate, corner, code, folder, seed=seed, split=split, design=design)
+    found = {"corner": corner, "code": code, "seed": seed,
+             "cm_error_mv": row["cm_error"] * 1e3, "offset_mv": row["offset"] * 1e3,
+             "supply_ua": row["i_slice"] * 1e6, "loop_ua": row["i_paths"] * 1e6, "trim_ua": row["i_trim"] * 1e6,
+             "worst_device": row["worst_device"], "worst_margin_mv": row["worst_margin"] * 1e3,
+             "fast": row["fast"], "slow": row["slow"]}
+    if starts:
+        found["starts"] = {}
+        for start, discharged in STARTS:
+            tag = f"start_{start}" + ("_discharged" if discharged else "")
+            spice.run(loop.start_deck(candidate, corner, code, seed=seed, start=start, discharged=discharged,
+                                      split=split, design=design), Path(folder) / tag)
+            figures = loop.start_figures(Path(folder) / tag)
+            found["starts"][tag] = {"settle_us": figures["settle"] * 1e6, "final_mv": figures["final_error"] * 1e3}
+    return found
+
+
+def misses(rows):
+    """Every row of the specification or goal that a set of points misses, with its worst figure."""
+    found = []
+    count, worst, index = cmloop.count_within([row["cm_error_mv"] for row in rows], CM_LIMIT_MV)
+    if count < len(rows):
+        found.append(f"cm_error {worst:+.1f} mV at {where(rows[index])}")
+    settles = [(start["settle_us"], row) for row in rows for start in row.get("starts", {}).values()]
+    if settles:
+        count, worst, index = cmloop.count_within([value for value, _ in settles], START_LIMIT_US)
+        if count < len(settles):
+            found.append(f"cm_start {worst:.2f} us at {where(settles[index][1])}")
+    count, worst, index = cmloop.count_within([row["supply_ua"] for row in rows], SUPPLY_LIMIT_UA)
+    if count < len(rows):
+        found.append(f"supply {worst:.2f} uA at {where(rows[index])}")
+    for path in ("fast", "slow"):
+        least = min(rows, key=lambda row: row[path]["phase_margin_deg"])
+        if least[path]["phase_margin_deg"] < MARGIN_GOAL_DEG:
+            found.append(f"{path} phase margin {least[path]['phase_margin_deg']:.1f} deg at {where(least)}")
+    least = min(rows, key=lambda row: row["worst_margin_mv"])
+    if least["worst_margin_mv"] < 0:
+        found.append(f"device margin {least['worst_margin_mv']:+.1f} mV ({least['worst_device']}) at {where(least)}")
+    return found
+
+
+def where(row):
+    seed = f" seed {row['seed']}" if row.get("seed") is not None else ""
+    return f"{row['corner']} code {row['code']}{seed}"
+
+
+# ----------------------------------------------------------------------------
+# Fast path alone and the current step
+# ----------------------------------------------------------------------------
+# With the trim gate held, a step of the fast path's reference reaches the
+# outputs through T/(1 + T). Its final value and overshoot are set beside
+# those of a two-pole loop with Tian's dc gain, unity frequency and margin.
+
+def fast_alone(attempt, corner, code, folder):
+    candidate, split, design = attempt["candidate"], attempt["split"], attempt["changes"]
+    folder = Path(folder)
+    spice.run(loop.tian_deck(candidate, corner, code, split=split, slow="held", design=design), folder / "tian_fast")
+    alone = loop.stability(folder / "tian_fast", "fast")
+    spice.run(loop.step_deck(candidate, corner, code, split=split, design=design), folder / "step")
+    step = loop.step_figures(folder / "step")
+    spice.run(loop.reference_deck(candidate, corner, code, split=split, design=design), folder / "reference")
+    times, columns = loop.read_tran(folder / "reference" / "step.txt", ("common",))
+    common = columns["common"]
+    before = common[times <= loop.STEP_AT]
+    if not len(before):
+        raise SpiceError(f"{folder / 'reference'}: no sample before the step")
+    gain = 10 ** (alone["dc_gain_db"] / 20)
+    try:
+        percent = cmloop.overshoot(times, common, loop.STEP_AT)
+        estimate = cmloop.two_pole_overshoot(alone["dc_gain_db"], alone["ugf_hz"], alone["phase_margin_deg"])
+    except cmloop.LoopError as fault:
+        raise SpiceError(f"{folder / 'reference'}: {fault}") from None
+    return {"corner": corner, "code": code, "alone": alone, "peak_mv": step["peak"] * 1e3,
+            "recovery_us": step["recovery"] * 1e6, "overshoot_pct": percent, "two_pole_overshoot_pct": estimate,
+            "follow": float((common[-1] - before[-1]) / loop.REFERENCE_STEP), "two_pole_follow": gain / (1 + gain)}
+
+
+# ----------------------------------------------------------------------------
+# Whole study
+# ----------------------------------------------------------------------------
+
+def run(build, workers=None):
+    build = Path(build)
+    workers = workers or max(1, (os.cpu_count() or 2) - 1)
+    stamp = {"commit": study.commit(), "ngspice": spice.version()}
+    corner_set = study.corners()
+    points = [(corner, code) for corner in corner_set for code in CODES]
+
+    def many(jobs):
+        with ThreadPoolExecutor(workers) as pool:
+            return list(pool.map(lambda job: job[0](*job[1:]), jobs))
+
+    attempts = []
+    for attempt in ATTEMPTS:
+        folder = build / "runs" / attempt["name"]
+        rows = many([(point, attempt, corner, code, folder / f"{corner}_{code}") for corner, code in points])
+        attempts.append({**attempt, "points": rows, "misses": misses(rows)})
+
+    picked = chosen(attempts)
+    steps, samples = {}, {}
+    for candidate, name in picked.items():
+        attempt = next(a for a in attempts if a["name"] == name)
+        folder = build / "runs" / name
+        steps[candidate] = many([(fast_alone, attempt, corner, code, folder / f"{corner}_{code}")
+                                 for corner, code in points])
+        jobs = [(point, attempt, corner, code, folder / f"{corner}_{code}_seed{seed}", seed, False)
+                for corner in SAMPLE_CORNERS for code in CODES for seed in range(1, SAMPLES + 1)]
+        samples[candidate] = many(jobs)
+    return {"run": stamp, "corners": corner_set, "attempts": attempts, "chosen": picked,
+            "steps": steps, "samples": samples}
+
+
+def main(argv):
+    from . import loopviews
+    build = Path(argv[0]) if argv else study.ROOT / "build" / "loop"
+    build.mkdir(parents=True, exist_ok=True)
+    result = run(build)
+    (build / "results.json").write_text(json.dumps(result, indent=1, default=str))
+    (study.ROOT / "doc" / "cmloop.rst").write_text(loopviews.datasheet(result))
+    for attempt in result["attempts"]:
+        for miss in attempt["misses"]:
+            print(f"loop miss: {attempt['name']}: {miss}")
+    print(f"loop: chosen {', '.join(f'{c} {n}' for c, n in result['chosen'].items()) or 'none'}; wrote doc/cmloop.rst")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
