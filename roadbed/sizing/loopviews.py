@@ -179,10 +179,10 @@ def chosen_sections(lines, number, candidate, attempt, design, result):
                              f"{min(row['fast']['phase_margin_deg'] for row in group):.1f}",
                              f"{min(row['slow']['phase_margin_deg'] for row in group):.1f}",
                              f"{mean:.2f} +- {sigma:.2f}", f"{max(supply):.2f}", f"{mean + 3 * sigma:.2f}",
-                             f"{within}"])
+                             f"{within}", f"{min(row['trim_ua'] for row in group):.2f}"])
         lines += table(["Point", "Samples", "Within 20 mV", "Worst error (mV)", "Error sigma (mV)",
                         "Least fast margin (deg)", "Least slow margin (deg)", "Supply (uA)", "Worst supply (uA)",
-                        "Mean + 3 sigma (uA)", "Within 50 uA"], rows,
+                        "Mean + 3 sigma (uA)", "Within 50 uA", "Least trim (uA)"], rows,
                        "Over the samples of the kit's mismatch models at each point (seeds 1 to "
                        f"{max(row['seed'] for row in samples)}), at 1.08 V, the figures are given below.")
         number += 1
