@@ -371,6 +371,27 @@ def two_pole_overshoot(dc_gain_db, ugf_hz, phase_margin_deg):
     return 100 * math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)) if zeta < 1 else 0.0
 
 
+def harmonics(times, values, frequency, start, periods, count=5):
+    """Amplitudes of the first count harmonics over whole periods from start, by a DFT of even samples."""
+    times, values = _waveform(times, values)
+    frequency = _positive("frequency", frequency)
+    period = 1 / frequency
+    stop = start + periods * period
+    if not isinstance(periods, int) or periods < 1:
+        raise LoopError(f"periods must be a whole number from 1, not {periods!r}")
+    step = float(np.median(np.diff(times)))
+    if start < times[0] or stop > times[-1] + 1.5 * step:
+        raise LoopError(f"the window {start:.4g} s to {stop:.4g} s is not inside the run, "
+                        f"{times[0]:.4g} s to {times[-1]:.4g} s")
+    keep = (times >= start - period * 1e-6) & (times < stop - period * 1e-6)
+    window, samples = times[keep], values[keep]
+    steps = np.diff(window)
+    if len(window) < 4 * count or np.ptp(steps) > 1e-3 * steps.mean():
+        raise LoopError(f"{len(window)} samples in the window, not evenly spaced; linearize the run first")
+    return [float(2 * abs(np.mean(samples * np.exp(-2j * np.pi * k * frequency * window))))
+            for k in range(1, count + 1)]
+
+
 # ----------------------------------------------------------------------------
 # Limits
 # ----------------------------------------------------------------------------

@@ -384,3 +384,38 @@ def test_two_pole_overshoot(gain, p1, p2):
 def test_refused_two_pole_overshoot(args, words):
     with pytest.raises(cmloop.LoopError, match=words):
         cmloop.two_pole_overshoot(*args)
+
+
+# ----------------------------------------------------------------------------
+# Harmonics
+# ----------------------------------------------------------------------------
+
+def test_harmonics_of_known_sines():
+    f = 2e6
+    times = np.arange(0, 11 / f, 1 / f / 2000)
+    values = 1e-6 * np.sin(2 * np.pi * f * times) + 3e-9 * np.sin(2 * np.pi * 3 * f * times + 0.4) \
+        + 1e-8 * np.cos(2 * np.pi * 2 * f * times) + 5e-7
+    found = cmloop.harmonics(times, values, f, 3 / f, 8)
+    assert found[0] == pytest.approx(1e-6, rel=1e-6)
+    assert found[1] == pytest.approx(1e-8, rel=1e-4)
+    assert found[2] == pytest.approx(3e-9, rel=1e-4)
+    assert found[3] < 1e-14 and found[4] < 1e-14
+
+
+@pytest.mark.parametrize("case, words", [("late", "not inside the run"), ("uneven", "not evenly spaced"),
+                                         ("periods", "whole number"), ("nan", "finite")])
+def test_refused_harmonics(case, words):
+    f = 2e6
+    times = np.arange(0, 11 / f, 1 / f / 200)
+    values = np.sin(2 * np.pi * f * times)
+    start, periods = 3 / f, 8
+    if case == "late":
+        start = 4 / f
+    elif case == "uneven":
+        times = times + 0.3 * (times[1] - times[0]) * np.sin(np.arange(len(times)) * 0.7)
+    elif case == "periods":
+        periods = 7.5
+    else:
+        values[5] = np.nan
+    with pytest.raises(cmloop.LoopError, match=words):
+        cmloop.harmonics(times, values, f, start, periods)

@@ -13,6 +13,7 @@ from .. import cmloop, tech
 from . import candidates, dac, spice, study
 from .candidates import place
 from .slice import CM, supply_branch
+from .slice import gmc as slice_gmc
 from .spice import SpiceError
 
 # ----------------------------------------------------------------------------
@@ -98,7 +99,7 @@ def whole(design):
 SPLIT_INDUCTANCE = 1e3         # differential dc path, open at the loop frequencies
 HOLD_INDUCTANCE  = 1e9         # trim gate fed its dc with the slow path held
 HOLD_CAPACITANCE = 1.0
-SPLITS           = ("inductor", "damping")
+SPLITS           = ("inductor", "damping", "hold")
 AC_POINTS        = 20          # a decade
 AC_START         = {"fast": 1e2, "slow": 1e0}
 AC_STOP          = 1e10
@@ -109,7 +110,11 @@ STEP_AT          = 0.5e-6
 STEP_STOP        = 5e-6
 STEP_CURRENT     = 5e-8
 REFERENCE_STEP   = 2e-3
-SIGNAL_PEAK      = 0.05
+SIGNAL_PEAK      = 0.05        # each input; 0.2 Vpp differential
+HD_FREQUENCY     = 2e6
+HD_POINTS        = 2000        # a period
+HD_SETTLE        = 3           # periods before the DFT
+HD_PERIODS       = 8
 BAND             = 0.02
 BRANCH_MATCH     = 1e-4
 LOOP_BRANCHES    = ("loop", "slow")
@@ -207,9 +212,15 @@ def loop_lines(sizes, candidate, design=None, fast_reference=None):
 
 
 def bench_lines(candidate, split="inductor", design=None):
-    """Filter load on the outputs: floating Cm, a following slice and the differential dc path."""
+    """Filter load on the outputs: floating Cm, a following slice and the differential dc path.
+
+    hold instead ties each output for ac to a copy of vcm through 1 F, for
+    the output current of the hd3 deck.
+    """
     if split not in SPLITS:
         raise SpiceError(f"split {split!r} is not one of {', '.join(SPLITS)}")
+    if split == "hold":
+        return ["evhold vhold 0 vcm 0 1", "vca outa ca 0", "cca ca vhold 1", "vcb outb cb 0", "ccb cb vhold 1"]
 
     # floating Cm, following slice
     lines = [f"cfilter outa outb {CM:g}"]
@@ -242,9 +253,9 @@ def break_lines(bench):
     raise SpiceError(f"bench {bench!r} is not dc, tian or fast")
 
 
-def netlist(sizes, candidate, code, bench="dc", split="inductor", design=None, fast_reference=None):
+def netlist(sizes, candidate, code, bench="dc", split="inductor", design=None, fast_reference=None, signal=None):
     """Slice with its load fingers split between the paths, the loop, the filter load and the breaks."""
-    lines = candidates.slice_lines(sizes, code, candidate, gates=load_gates(candidate, design))
+    lines = candidates.slice_lines(sizes, code, candidate, gates=load_gates(candidate, design), signal=signal)
     lines += [supply_branch(name) for name in LOOP_BRANCHES]
     lines += loop_lines(sizes, candidate, design, fast_reference)
     lines += bench_lines(candidate, split, design)
@@ -544,6 +555,34 @@ def reference_deck(candidate, corner_name, code, step=REFERENCE_STEP, split="ind
              ".control", "set wr_singlescale", "set wr_vecnames", f"tran 0.2n {STEP_STOP:g} 0 0.2n",
              "let common = 0.5 * (v(outa) + v(outb))", "wrdata step.txt common", "quit", ".endc", ".end"]
     return deck_text(lines)
+
+
+def hd3_deck(candidate, corner_name, code, sizes=None, design=None):
+    """Antiphase sines on the inputs with the outputs held for ac, the differential current written evenly."""
+    sizes = sizes_or_study(sizes)
+    vdd = corner(corner_name)[2]
+    period = 1 / HD_FREQUENCY
+    step, stop = period / HD_POINTS, (HD_SETTLE + HD_PERIODS) * period
+    lines = [*header("slice hd3 with the loop, outputs held", candidate, corner_name, code, None),
+             *netlist(sizes, candidate, code, "dc", "hold", design, signal=(SIGNAL_PEAK, HD_FREQUENCY)),
+             *enable(vdd), ".options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 chgtol=1e-18",
+             ".control", "set wr_singlescale", "set wr_vecnames", f"tran {step:g} {stop:g} 0 {step:g}",
+             "let idiff = i(vca) - i(vcb)", "linearize idiff", "wrdata idiff.txt idiff", "quit", ".endc", ".end"]
+    return deck_text(lines)
+
+
+def hd3_figures(folder):
+    """HD2 and HD3 in dBc of the differential output current, and its large-signal Gm over gmc."""
+    times, columns = read_tran(Path(folder) / "idiff.txt", ("idiff",))
+    try:
+        amplitudes = cmloop.harmonics(times, columns["idiff"], HD_FREQUENCY, HD_SETTLE / HD_FREQUENCY, HD_PERIODS)
+    except cmloop.LoopError as fault:
+        raise SpiceError(f"{folder}: {fault}") from None
+    if not amplitudes[0] > 0:
+        raise SpiceError(f"{folder}: no fundamental in the output current")
+    db = lambda ratio: 20 * math.log10(ratio) if ratio > 0 else -math.inf
+    return {"hd2_dbc": db(amplitudes[1] / amplitudes[0]), "hd3_dbc": db(amplitudes[2] / amplitudes[0]),
+            "gm_ratio": amplitudes[0] / (2 * SIGNAL_PEAK) / 2 / slice_gmc()}
 
 
 def step_figures(folder):
