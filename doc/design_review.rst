@@ -13,7 +13,8 @@ block was built. The first review, "Design review of the first plan", found
 eleven faults. A second review of the plan and the specification filed three
 more cases. After the first primitives landed, "Layout review of the first
 primitives" found five faults that DRC, LVS and extraction cannot see, and
-"Review of the changed plan" five more. The move of the blocks' sign-off to
+"Review of the changed plan" five more, and "Review of the common-mode loop
+plan" five on the slice's loop. The move of the blocks' sign-off to
 the capacitance extraction and the compact dac6 floorplan had a review of
 their own, "Review of the extraction choice and the dac6 floorplan", with
 five findings. Each finding is listed below with its
@@ -449,7 +450,62 @@ floorplan" are listed below with the state of their cover.
      - Built. blocks/prims.py reads the unit with the reader of
        blocks/dac6.py, and the prims sign-off runs its array rows on it.
 
-7. Rules for parts not built yet
+7. Review of the common-mode loop plan
+--------------------------------------
+
+The five findings of "Review of the common-mode loop plan" are listed below
+with the state of their cover. The figures are those of the common-mode loop
+study (``make loop``, doc/cmloop.rst), on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 28 8 25 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - C1
+     - cm_error of the replica-trimmed loop fails in a third of the
+       mismatch samples (sigma 26.5 mV at tt, code 63).
+     - serious
+     - The slow path senses the slice's own outputs with a pair of about
+       4 mV offset sigma or less; the fast path sets the phase margin
+       with more than one load finger of range; cm_error is held over 40
+       samples at tt and ff 85 C at codes 0 and 63.
+     - C1TEXT
+   * - C2
+     - The probe's mismatch figures rested on an ideal 10 kohm between
+       the outputs.
+     - serious
+     - The cmfb bench puts a second slice wired as the damping cell on
+       the outputs as the differential dc path.
+     - C2TEXT
+   * - C3
+     - cm_start misses 2 us when the slow path's MOS capacitor starts
+       discharged.
+     - moderate
+     - The slow path's capacitor is preset at enable, and the loop is
+       started once with every loop capacitor discharged.
+     - C3TEXT
+   * - C4
+     - The supply has almost no margin under mismatch (6 of 40 samples
+       over 50 uA at ff 85 C).
+     - moderate
+     - About three sigma of margin at ff 85 C, with the base diode and its
+       feed built from several matched units.
+     - C4TEXT
+   * - C5
+     - The probe's worst phase margin was not the floor (36.1 degrees
+       under mismatch at ff 85 C, code 0), and the one-sided trim fell
+       to 0.03 uA in one sample.
+     - minor
+     - Phase margins come from the 40-sample runs at ff 85 C, and the
+       fixed sinks keep the trim from reaching zero.
+     - C5TEXT
+
+8. Rules for parts not built yet
 --------------------------------
 
 The second review sets the rules below for parts that later steps build.
@@ -466,7 +522,7 @@ Each stands in the reason of its pending row too.
   lies outside 1 LSB of its final value. Its check is tested on a ringing
   waveform as well as an RC step.
 
-8. Budgets of the plan
+9. Budgets of the plan
 ----------------------
 
 The matching and headroom budgets of roadbed architecture, sections 4.1
@@ -502,8 +558,8 @@ slice, at all five corners. The rows are listed below.
      - 0.061 V (ss -40 C)
      - Sizing study, section 5
 
-9. Other findings
------------------
+10. Other findings
+------------------
 
 The second review's study found that the headroom table of roadbed
 architecture, section 4.1, labels its second row as the gate voltage from

@@ -218,8 +218,11 @@ def loop_figures(freq, gain):
     """DC gain, unity-gain frequency, phase margin and peak of a return ratio T.
 
     T follows Tian's sign, positive real at dc for negative feedback, so the
-    margin is 180 degrees plus the phase of T at the crossing, unwrapped
-    from the first point.
+    margin is 180 degrees plus the phase of T at the crossing. The phase is
+    unwrapped only between the two points around the crossing and the margin
+    is wrapped into -180 (open) to 180 degrees, because a return ratio far below
+    unity at dc (a fast path beside a closed slow path) may start at any
+    multiple of 360 degrees.
     """
     freq = _array("freq", freq)
     gain = _array("gain", gain, complex)
@@ -249,8 +252,9 @@ def loop_figures(freq, gain):
     log_f = np.log10(freq[k]) + fraction * (np.log10(freq[k + 1]) - np.log10(freq[k]))
     phase_at = phase[k] + fraction * (phase[k + 1] - phase[k])
 
+    margin = 180 - (180 - (180 + phase_at)) % 360
     return LoopFigures(dc_gain_db=float(level[0]), ugf_hz=float(10 ** log_f),
-                       phase_margin_deg=float(180 + phase_at), peak_db=float(level.max()))
+                       phase_margin_deg=float(margin), peak_db=float(level.max()))
 
 
 # ----------------------------------------------------------------------------

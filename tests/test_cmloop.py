@@ -419,3 +419,30 @@ def test_refused_harmonics(case, words):
         values[5] = np.nan
     with pytest.raises(cmloop.LoopError, match=words):
         cmloop.harmonics(times, values, f, start, periods)
+
+
+# ----------------------------------------------------------------------------
+# Margin wrapped into -180 to 180 degrees
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("turns", [-1, 0, 1, 2])
+def test_margin_independent_of_whole_turns(turns):
+    """A loop whose phase starts a whole number of turns away gives the same margin."""
+    freq = np.logspace(0, 9, 1801)
+    s = 2j * np.pi * freq
+    gain = 10 / ((1 + s / (2 * np.pi * 1e5)) * (1 + s / (2 * np.pi * 3e6)))
+    base = loop_figures(freq, gain).phase_margin_deg
+    shifted = gain * np.exp(2j * np.pi * turns)
+    assert loop_figures(freq, shifted).phase_margin_deg == pytest.approx(base, abs=1e-6)
+
+
+def test_unstable_margin_is_negative():
+    """Three poles with a high gain cross unity past -180 degrees: the margin is negative, not above 180."""
+    freq = np.logspace(0, 9, 1801)
+    s = 2j * np.pi * freq
+    gain = 1000 / (1 + s / (2 * np.pi * 1e4)) ** 3
+    figures = loop_figures(freq, gain)
+    crossing = 2 * np.pi * figures.ugf_hz / (2 * np.pi * 1e4)
+    expected = 180 - 3 * np.degrees(np.arctan(crossing))
+    assert expected < 0
+    assert figures.phase_margin_deg == pytest.approx(expected, abs=0.5)

@@ -89,7 +89,8 @@ def result():
             "overshoot_pct": 16.3, "two_pole_overshoot_pct": 9.6, "follow": 0.846, "two_pole_follow": 0.838}
     return {"run": {"commit": "abc1234", "ngspice": "ngspice-45"}, "corners": {"tt": 0, "ff_hot": 0},
             "attempts": [missed, attempt], "chosen": {"e14p": "chosen"}, "steps": {"e14p": [step] * 4},
-            "samples": {"e14p": samples}}
+            "samples": {"e14p": samples},
+            "hd3": {"e14p": {"corner": "tt", "code": 14, "hd3_dbc": -47.8, "hd2_dbc": -150.0, "gm_ratio": 1.03}}}
 
 
 def test_datasheet_names_the_run():
@@ -97,6 +98,7 @@ def test_datasheet_names_the_run():
     assert "commit abc1234 with ngspice-45" in text
     assert "cm_error +25.0 mV at tt code 63" in text
     assert "Candidate f61r6: no attempt of this study meets every row; none was run." in text
+    assert "* - tt code 14\n     - -47.8\n     - -150.0\n     - 1.030" in text
 
 
 def test_datasheet_tables_are_whole():
@@ -119,3 +121,24 @@ def test_datasheet_without_a_chosen_loop():
     found = result()
     found["chosen"] = {}
     assert "No attempt meets every row, so no loop is chosen." in loopviews.datasheet(found)
+
+
+def test_finals_fall_back_to_the_last_attempt():
+    attempts = [{"name": "a", "candidate": "e14p", "misses": []},
+                {"name": "b", "candidate": "e14p", "misses": ["cm_error"]},
+                {"name": "c", "candidate": "f61r6", "misses": ["supply"]},
+                {"name": "d", "candidate": "f61r6", "misses": ["device margin"]}]
+    assert loopstudy.finals(attempts) == {"e14p": "a", "f61r6": "d"}
+
+
+def test_datasheet_of_a_scaled_loop_not_chosen():
+    found = result()
+    doublet = dict(copy.deepcopy(found["attempts"][1]), name="doublet_damping", candidate="f61r6",
+                   changes={"kind": "scaled"}, misses=["device margin -9.5 mV (kaf0) at ss_cold code 63"])
+    found["attempts"].append(doublet)
+    found["final"] = {"e14p": "chosen", "f61r6": "doublet_damping"}
+    text = loopviews.datasheet(found)
+    assert "Last loop of f61r6, not chosen" in text
+    assert "Attempt doublet_damping misses: device margin -9.5 mV (kaf0) at ss_cold code 63." in text
+    assert "* - steer_tail\n     - 0.3 of a tail" in text
+    assert "Chosen loop of e14p" in text

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import cmloop, tech
-from . import candidates, dac, spice, study
+from . import candidates, dac, scaledloop, spice, study
 from .candidates import place
 from .slice import CM, supply_branch
 from .slice import gmc as slice_gmc
@@ -65,8 +65,12 @@ FILTER = {
     "switch_p":  ("pfet_01v8_lvt", 1,    0.5, 1),
 }
 
-# Round 5's loop as the probe built it; a design is this dict with changes
-ROUND5 = {"fast": FAST, "slow": SLOW, "preset": PRESET, "filter": None, "split_fast": False}
+# Round 5's loop as the probe built it; a design is this dict with changes.
+# Kind scaled is scaledloop's code-scaled loop on its own parts, which
+# shares the filter and the benches.
+KINDS  = ("round5", "scaled")
+ROUND5 = {"kind": "round5", "fast": FAST, "slow": SLOW, "preset": PRESET, "filter": None, "split_fast": False,
+          "scaled": scaledloop.SCALED}
 
 
 def design_of(changes=None):
@@ -82,6 +86,8 @@ def design_of(changes=None):
             design[key].update(value)
         else:
             design[key] = value
+    if design["kind"] not in KINDS:
+        raise SpiceError(f"loop kind {design['kind']!r} is not one of {', '.join(KINDS)}")
     return design
 
 
@@ -141,9 +147,22 @@ def strings(name, drain, gate, unit, count, series=STRING_SERIES):
 
 def load_gates(candidate, design=None):
     """The controlled load fingers take their gate from vcmfb (sb through the fast break), the rest from vbl."""
-    fast = whole(design)["fast"]
+    design = whole(design)
+    controlled = design["scaled" if design["kind"] == "scaled" else "fast"]["controlled"]
     fingers = candidates.candidate_of(candidate)["load"][3]
-    return ["vcmfb"] * fast["controlled"] + ["vbl"] * (fingers - fast["controlled"])
+    return ["vcmfb"] * controlled + ["vbl"] * (fingers - controlled)
+
+
+def filter_lines(design):
+    """The vcm filter of a design, none without one."""
+    parts = design["filter"]
+    if not parts:
+        return []
+    lines = place("vfr", "vcmf", "0", "vcm", "vdd_loop", parts["resistor"])
+    lines += place("vfc", "0", "vcmf", "0", "0", parts["capacitor"])
+    lines += place("vfn", "vcmf", "en", "vcm", "0", parts["switch_n"])
+    lines += place("vfp", "vcmf", "enb", "vcm", "vdd_loop", parts["switch_p"])
+    return lines
 
 
 def loop_lines(sizes, candidate, design=None, fast_reference=None):
@@ -153,6 +172,8 @@ def loop_lines(sizes, candidate, design=None, fast_reference=None):
     step of the reference.
     """
     design = whole(design)
+    if design["kind"] == "scaled":
+        return scaledloop.lines(sizes, candidate, design, fast_reference)
     fast, slow, preset = design["fast"], design["slow"], design["preset"]
     unit = candidates.mirror_unit(candidate)
     reference = "vcmf" if design["filter"] else "vcm"
@@ -203,12 +224,7 @@ def loop_lines(sizes, candidate, design=None, fast_reference=None):
     lines += place("wp", "vn", "enb", "vpre", "vdd_slow", preset["gate_p"])
 
     # vcm filter for the sense gates
-    if design["filter"]:
-        lines += place("vfr", "vcmf", "0", "vcm", "vdd_loop", design["filter"]["resistor"])
-        lines += place("vfc", "0", "vcmf", "0", "0", design["filter"]["capacitor"])
-        lines += place("vfn", "vcmf", "en", "vcm", "0", design["filter"]["switch_n"])
-        lines += place("vfp", "vcmf", "enb", "vcm", "vdd_loop", design["filter"]["switch_p"])
-    return lines
+    return lines + filter_lines(design)
 
 
 def bench_lines(candidate, split="inductor", design=None):
@@ -330,8 +346,10 @@ def watched(candidate):
 def op_values(sizes, candidate, design=None, split="inductor"):
     """(name, expression) of every figure the op deck prints."""
     design = whole(design)
+    scaled = design["kind"] == "scaled"
     tails = ["csa", "csb"] if design["split_fast"] else ["cs"]
-    nodes = ["outa", "outb", "vcm", "sa", "sb", "vbl", "vn", "od", *tails, "co", "cob", "vbase"]
+    nodes = list(scaledloop.NODES) if scaled else ["outa", "outb", "vcm", "sa", "sb", "vbl", "vn", "od", *tails,
+                                                    "co", "cob", "vbase"]
     if "follower" in candidates.candidate_of(candidate):
         nodes.append("vgate")
     values = [(node, f"v({node})") for node in nodes]
@@ -339,7 +357,10 @@ def op_values(sizes, candidate, design=None, split="inductor"):
     values += [(f"i_{name}", f"abs(i(vb{name}))") for name in candidates.branches(candidate) + LOOP_BRANCHES]
     if split == "damping":
         values.append(("i_damping", "abs(i(vbdamping))"))
-    values.append(("i_trim", f"abs({spice.vector(design['slow']['trim'][0], 'kaf0', 'id')})"))
+    if scaled:
+        values += scaledloop.currents(design)
+    else:
+        values.append(("i_trim", f"abs({spice.vector(design['slow']['trim'][0], 'kaf0', 'id')})"))
     own = [(name, model) for name, model, _, _ in devices(loop_lines(sizes, candidate, design))]
     for name, model in own + watched(candidate):
         values += [(f"vds_{name}", f"abs({spice.vector(model, name, 'vds')})"),
@@ -398,12 +419,12 @@ def op_figures(stdout, candidate, sizes=None, where="op", design=None, split="in
     row["offset"] = row["outa"] - row["outb"]
     row["i_paths"] = row["i_loop"] + row["i_slow"]
 
-    # strings by their top unit; diodes, capacitors and the preset left out
+    # strings by their top unit; diodes, capacitors, the preset and switches left out
     own = devices(loop_lines(sizes, candidate, design))
     row["margins"] = {name: row[f"vds_{name}"] - row[f"vdsat_{name}"] for name, *_ in own}
     row["margins"].update({name: row[f"vds_{name}"] - row[f"vdsat_{name}"] for name, _ in watched(candidate)})
     driven = [name for name, _, drain, gate in own
-              if drain != gate and not name.startswith(("cn", "pu", "pz", "wn", "wp", "vf"))
+              if drain != gate and not name.startswith(("cn", "pu", "pz", "wn", "wp", "vf", *scaledloop.SWITCHES))
               and not re.search(r"f\d+s[1-9]\d*$", name)]
     driven += [name for name, _ in watched(candidate)]
     worst = min(driven, key=row["margins"].get)
@@ -503,12 +524,13 @@ def start_deck(candidate, corner_name, code, seed=None, start="low", preset=True
         raise SpiceError(f"start {start!r} is not low or high")
     level = 0.0 if start == "low" else vdd
     design = whole(design)
+    preset_time = design["scaled" if design["kind"] == "scaled" else "preset"]["time"]
     capacitors = ["vn", "vcmf"] if design["filter"] else ["vn"]
     held = [f"v(outa)={level:g}", f"v(outb)={level:g}"] + ([f"v({node})=0" for node in capacitors] if discharged else [])
     title = f"common-mode start-up from {start}" + (", preset" if preset else "") + (", vn discharged" if discharged else "")
     lines = [*header(title, candidate, corner_name, code, seed),
              *netlist(sizes, candidate, code, "dc", split, design),
-             *enable(vdd, design["preset"]["time"] if preset else None),
+             *enable(vdd, preset_time if preset else None),
              f".ic {' '.join(held)}", ".options method=gear reltol=1e-4",
              ".control", "set wr_singlescale", "set wr_vecnames", f"tran {START_STEP:g} {START_STOP:g}",
              "let error = 0.5 * (v(outa) + v(outb)) - v(vcm)", "let split = v(outa) - v(outb)",

@@ -28,6 +28,7 @@ START_LIMIT_US = 2.0           # cm_start, locked
 SUPPLY_LIMIT_UA = 50.0         # supply, locked
 MARGIN_GOAL_DEG = 45.0         # phase margin, the study's goal
 STARTS = (("low", False), ("high", False), ("low", True), ("high", True))
+HD3_CODES = {"e14p": 14, "f61r6": 35}   # the probe's gmc code at tt
 
 FILTER = {"filter": loop.FILTER}
 SPLIT = {"split_fast": True}
@@ -35,13 +36,16 @@ MIRROR = {"slow": {"mirror": ("pfet_01v8_lvt", 4, 4, 1)}}
 WIDE = {"fast": {"tail": 20, "sink": 4}}
 RANGE = {"fast": {"tail": 18, "sink": 5}}
 LOOP = {**FILTER, **SPLIT, **MIRROR, **RANGE}
+SCALED = {"kind": "scaled"}
 
 # ----------------------------------------------------------------------------
 # Attempts
 # ----------------------------------------------------------------------------
 # Each is measured on the study's decks, each adding its change to the one
-# above; the last of a candidate that meets every row is chosen. The probe's
-# earlier loops are cited in the view.
+# above; the last of a candidate that meets every row is chosen. The chosen
+# attempt, or a candidate's last where none meets every row, also runs its
+# steps, hd3 and mismatch samples. The probe's earlier loops are cited in
+# the view.
 
 ATTEMPTS = (
     {"name": "round5", "candidate": "e14p", "split": "inductor", "changes": {},
@@ -54,8 +58,17 @@ ATTEMPTS = (
      "change": "fast tail 2.0 uA and sink 0.4 uA, a range of 1.43 fingers a side"},
     {"name": "range", "candidate": "e14p", "split": "inductor", "changes": LOOP,
      "change": "fast tail 1.8 uA and sink 0.5 uA, a range of 1.29 fingers a side"},
-    {"name": "chosen", "candidate": "e14p", "split": "damping", "changes": LOOP,
+    {"name": "damping", "candidate": "e14p", "split": "damping", "changes": LOOP,
      "change": "the range loop with the damping cell as the differential dc path"},
+    {"name": "doublet_round5", "candidate": "f61r6", "split": "inductor", "changes": {},
+     "change": "round 5's loop on the doublet, its currents fixed on vbase"},
+    {"name": "doublet_scaled", "candidate": "f61r6", "split": "inductor", "changes": SCALED,
+     "change": "every loop current a copy of the tail; a steering pair on vn in place of the trim sink; "
+               "the amplifier's tails off and vn tied to vcm while enable presets"},
+    {"name": "doublet_filtered", "candidate": "f61r6", "split": "inductor", "changes": {**SCALED, **FILTER},
+     "change": "vcm filter for the sense gates, shorted at enable"},
+    {"name": "doublet_damping", "candidate": "f61r6", "split": "damping", "changes": {**SCALED, **FILTER},
+     "change": "the filtered loop with the damping cell as the differential dc path"},
 )
 
 
@@ -65,6 +78,13 @@ def chosen(attempts):
     for attempt in attempts:
         if not attempt["misses"]:
             found[attempt["candidate"]] = attempt["name"]
+    return found
+
+
+def finals(attempts):
+    """The chosen attempt of each candidate, or its last where none meets every row."""
+    found = {attempt["candidate"]: attempt["name"] for attempt in attempts}
+    found.update(chosen(attempts))
     return found
 
 
@@ -152,6 +172,14 @@ def fast_alone(attempt, corner, code, folder):
             "follow": float((common[-1] - before[-1]) / loop.REFERENCE_STEP), "two_pole_follow": gain / (1 + gain)}
 
 
+def distortion(attempt, folder):
+    """HD2 and HD3 at tt and the candidate's gmc code, the outputs held."""
+    candidate = attempt["candidate"]
+    code = HD3_CODES[candidate]
+    spice.run(loop.hd3_deck(candidate, "tt", code, design=attempt["changes"]), folder)
+    return {"corner": "tt", "code": code, **loop.hd3_figures(folder)}
+
+
 # ----------------------------------------------------------------------------
 # Whole study
 # ----------------------------------------------------------------------------
@@ -173,18 +201,20 @@ def run(build, workers=None):
         rows = many([(point, attempt, corner, code, folder / f"{corner}_{code}") for corner, code in points])
         attempts.append({**attempt, "points": rows, "misses": misses(rows)})
 
-    picked = chosen(attempts)
-    steps, samples = {}, {}
-    for candidate, name in picked.items():
+    picked, final = chosen(attempts), finals(attempts)
+    steps, samples, hd3 = {}, {}, {}
+    for candidate, name in final.items():
         attempt = next(a for a in attempts if a["name"] == name)
         folder = build / "runs" / name
-        steps[candidate] = many([(fast_alone, attempt, corner, code, folder / f"{corner}_{code}")
-                                 for corner, code in points])
+        jobs = [(distortion, attempt, folder / "hd3")]
+        jobs += [(fast_alone, attempt, corner, code, folder / f"{corner}_{code}") for corner, code in points]
+        found = many(jobs)
+        hd3[candidate], steps[candidate] = found[0], found[1:]
         jobs = [(point, attempt, corner, code, folder / f"{corner}_{code}_seed{seed}", seed, False)
                 for corner in SAMPLE_CORNERS for code in CODES for seed in range(1, SAMPLES + 1)]
         samples[candidate] = many(jobs)
-    return {"run": stamp, "corners": corner_set, "attempts": attempts, "chosen": picked,
-            "steps": steps, "samples": samples}
+    return {"run": stamp, "corners": corner_set, "attempts": attempts, "chosen": picked, "final": final,
+            "steps": steps, "samples": samples, "hd3": hd3}
 
 
 def main(argv):

@@ -23,6 +23,9 @@ PROBE_ATTEMPTS = (
 )
 
 
+PROBE_HD3 = {"e14p": "-47.8 dBc (round 5, with its loop)", "f61r6": "-45.1 dBc (round 2, ideal loop)"}
+
+
 def table(header, rows, intro):
     """A list-table introduced by a sentence."""
     return [intro, "", *views.table(header, rows)]
@@ -72,23 +75,40 @@ def datasheet(result):
         lines += ["No attempt meets every row, so no loop is chosen.", ""]
     for candidate in ("e14p", "f61r6"):
         if candidate not in picked:
+            tried = any(a["candidate"] == candidate for a in result["attempts"])
             lines += [f"Candidate {candidate}: no attempt of this study meets every row"
-                      + ("." if any(a["candidate"] == candidate for a in result["attempts"])
-                         else "; none was run."), ""]
+                      + (f"; its last attempt, {result['final'][candidate]}, is described below."
+                         if tried and candidate in result.get("final", {}) else "." if tried else "; none was run."),
+                      ""]
 
     number = 3
-    for candidate, name in picked.items():
+    for candidate, name in result.get("final", picked).items():
         attempt = attempts[name]
         design = loop.design_of(attempt["changes"])
-        number = chosen_sections(lines, number, candidate, attempt, design, result)
+        number = chosen_sections(lines, number, candidate, attempt, design, result, candidate in picked)
     return "\n".join(lines).rstrip() + "\n"
 
 
-def chosen_sections(lines, number, candidate, attempt, design, result):
+def chosen_sections(lines, number, candidate, attempt, design, result, picked=True):
     points = attempt["points"]
     fast, slow = design["fast"], design["slow"]
 
-    lines += section(number, f"Chosen loop of {candidate}")
+    if picked:
+        lines += section(number, f"Chosen loop of {candidate}")
+    else:
+        lines += section(number, f"Last loop of {candidate}, not chosen")
+        lines += [f"Attempt {attempt['name']} misses: {'; '.join(attempt['misses'])}.", ""]
+    if design.get("kind") == "scaled":
+        parts = [[name, part(value) if isinstance(value, tuple) else
+                  (f"{value:g} of a tail" if isinstance(value, float) and value < 1 else f"{value:g}"), ""]
+                 for name, value in design["scaled"].items()]
+        if design["filter"]:
+            parts += [["vcm filter", f"{part(design['filter']['resistor'])}, "
+                       f"{part(design['filter']['capacitor'])}", "shorted at enable"]]
+        lines += table(["Part", "Size", "Note"], parts,
+                       "The loop's parts are listed below. Shares are of one slice tail, built of 4/2 nfet_01v8 "
+                       "unit strings on iout and vbase.")
+        return loop_sections(lines, number + 1, candidate, attempt, result)
     parts = [["fast sense", part(fast["sense"]), "four, two a tail" if design["split_fast"] else "four on one tail"],
              ["fast tail", f"{fast['tail']} strings", f"{fast['tail'] * 0.1:.1f} uA"],
              ["sa and sb diodes", f"{part(fast['sa_diode'])}, {part(fast['sb_diode'])}", ""],
@@ -105,7 +125,11 @@ def chosen_sections(lines, number, candidate, attempt, design, result):
     lines += table(["Part", "Size", "Note"], parts,
                    "The loop's parts are listed below. A string is five 4/2 nfet_01v8 units in series on vbase, "
                    "0.1 uA.")
-    number += 1
+    return loop_sections(lines, number + 1, candidate, attempt, result)
+
+
+def loop_sections(lines, number, candidate, attempt, result):
+    points = attempt["points"]
 
     lines += section(number, f"Loop gain, {candidate}")
     rows = [[where(row), f"{row['fast']['peak_db']:.1f}", f"{row['fast']['ugf_hz'] / 1e6:.2f}",
@@ -149,6 +173,19 @@ def chosen_sections(lines, number, candidate, attempt, design, result):
                        f"{loop.REFERENCE_STEP * 1e3:g} mV step of the fast path's reference reaches the outputs "
                        "through T/(1 + T). Its final gain and overshoot are set beside those of a two-pole loop "
                        "with the dc gain, unity frequency and margin of Tian's run of the fast path alone.")
+        number += 1
+
+    hd3 = result.get("hd3", {}).get(candidate)
+    if hd3:
+        lines += section(number, f"Distortion, {candidate}")
+        lines += table(["Point", "HD3 (dBc)", "HD2 (dBc)", "Gm / gmc", "Probe's HD3"],
+                       [[where(hd3), f"{hd3['hd3_dbc']:.1f}", f"{hd3['hd2_dbc']:.1f}", f"{hd3['gm_ratio']:.3f}",
+                         PROBE_HD3[candidate]]],
+                       f"With {loop.SIGNAL_PEAK * 1e3:g} mV peak in antiphase on each input at "
+                       f"{loop.HD_FREQUENCY / 1e6:g} MHz, the outputs held for ac through 1 F to a copy of vcm and "
+                       "the loop in place, the DFT of the differential output current over "
+                       f"{loop.HD_PERIODS} periods after {loop.HD_SETTLE} gives the figures below, at the code "
+                       "that the probe found nearest gmc at tt. Gm is from the fundamental.")
         number += 1
 
     lines += section(number, f"Margins and currents, {candidate}")
