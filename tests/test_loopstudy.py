@@ -142,3 +142,40 @@ def test_datasheet_of_a_scaled_loop_not_chosen():
     assert "Attempt doublet_damping misses: device margin -9.5 mV (kaf0) at ss_cold code 63." in text
     assert "* - steer_tail\n     - 0.3 of a tail" in text
     assert "Chosen loop of e14p" in text
+
+
+def test_path_without_a_crossing_is_a_miss():
+    broken = row(corner="tt", code=0)
+    broken["fast"] = {"error": "|T| never falls through unity between 100 and 1e+10 Hz"}
+    found = loopstudy.misses([row(), broken])
+    assert found == ["fast path at tt code 0: |T| never falls through unity between 100 and 1e+10 Hz"]
+    text_result = result()
+    text_result["attempts"][1]["points"][0]["fast"] = broken["fast"]
+    text_result["samples"]["e14p"][0]["slow"] = {"error": "no crossing"}
+    text = loopviews.datasheet(text_result)
+    assert "no crossing" in text and "(1 without a crossing)" in text
+
+
+def test_broken_measurement_is_recorded():
+    def broken():
+        raise loopstudy.SpiceError("ngspice ended with 1")
+    assert loopstudy.recorded(broken) == {"error": "ngspice ended with 1"}
+    found = result()
+    found["steps"]["e14p"][0] = {"error": "ngspice ended with 1"}
+    found["hd3"]["e14p"] = {"error": "no fundamental"}
+    text = loopviews.datasheet(found)
+    assert "not measured: ngspice ended with 1" in text
+    assert "The hd3 run gave no figure: no fundamental" in text
+
+
+def test_failed_sample_is_counted():
+    found = result()
+    found["samples"]["e14p"][0] = {"corner": "tt", "code": 0, "seed": 1, "error": "ngspice ended with 1"}
+    text = loopviews.datasheet(found)
+    assert "* - tt code 0\n     - 4, 1 failed\n     - 3" in text
+
+
+def test_point_without_figures_is_a_miss():
+    failed = {"corner": "ss", "code": 0, "seed": None, "error": "ngspice ended with 1"}
+    assert loopstudy.misses([row(), failed]) == ["no figures at ss code 0: ngspice ended with 1"]
+    assert loopstudy.misses([failed]) == ["no figures at ss code 0: ngspice ended with 1"]

@@ -95,7 +95,15 @@ def finals(attempts):
 def point(attempt, corner, code, folder, seed=None, starts=True):
     """Operating point, both loop gains and, unless left out, the four start-up runs of one point."""
     candidate, split, design = attempt["candidate"], attempt["split"], attempt["changes"]
-    row = loop.measure(candidate, corner, code, folder, seed=seed, split=split, design=design)
+    folder = Path(folder)
+    stdout = spice.run(loop.op_deck(candidate, corner, code, seed, split, design=design), folder / "op")
+    row = loop.op_figures(stdout, candidate, where=str(folder / "op"), design=design, split=split)
+    spice.run(loop.tian_deck(candidate, corner, code, seed, split, design=design), folder / "tian")
+    for path in ("fast", "slow"):
+        try:
+            row[path] = loop.stability(folder / "tian", path)
+        except SpiceError as fault:
+            row[path] = {"error": str(fault).split(": ", 1)[-1]}
     found = {"corner": corner, "code": code, "seed": seed,
              "cm_error_mv": row["cm_error"] * 1e3, "offset_mv": row["offset"] * 1e3,
              "supply_ua": row["i_slice"] * 1e6, "loop_ua": row["i_paths"] * 1e6, "trim_ua": row["i_trim"] * 1e6,
@@ -112,9 +120,28 @@ def point(attempt, corner, code, folder, seed=None, starts=True):
     return found
 
 
+def sample(attempt, corner, code, folder, seed):
+    """One mismatch sample without start-up runs; a run that fails is kept as a failed sample."""
+    try:
+        return point(attempt, corner, code, folder, seed, starts=False)
+    except SpiceError as fault:
+        return {"corner": corner, "code": code, "seed": seed, "error": str(fault)}
+
+
+def attempt_point(attempt, corner, code, folder):
+    """One point of an attempt; a run that fails is kept, and the attempt misses it."""
+    try:
+        return point(attempt, corner, code, folder)
+    except SpiceError as fault:
+        return {"corner": corner, "code": code, "seed": None, "error": str(fault)}
+
+
 def misses(rows):
     """Every row of the specification or goal that a set of points misses, with its worst figure."""
-    found = []
+    found = [f"no figures at {where(row)}: {row['error']}" for row in rows if "error" in row]
+    rows = [row for row in rows if "error" not in row]
+    if found and not rows:
+        return found
     count, worst, index = cmloop.count_within([row["cm_error_mv"] for row in rows], CM_LIMIT_MV)
     if count < len(rows):
         found.append(f"cm_error {worst:+.1f} mV at {where(rows[index])}")
@@ -127,6 +154,10 @@ def misses(rows):
     if count < len(rows):
         found.append(f"supply {worst:.2f} uA at {where(rows[index])}")
     for path in ("fast", "slow"):
+        broken = [row for row in rows if "error" in row[path]]
+        if broken:
+            found.append(f"{path} path at {where(broken[0])}: {broken[0][path]['error']}")
+            continue
         least = min(rows, key=lambda row: row[path]["phase_margin_deg"])
         if least[path]["phase_margin_deg"] < MARGIN_GOAL_DEG:
             found.append(f"{path} phase margin {least[path]['phase_margin_deg']:.1f} deg at {where(least)}")
@@ -172,6 +203,14 @@ def fast_alone(attempt, corner, code, folder):
             "follow": float((common[-1] - before[-1]) / loop.REFERENCE_STEP), "two_pole_follow": gain / (1 + gain)}
 
 
+def recorded(function, *args):
+    """A measurement's figures, or the fault that kept it from giving any, so one broken run ends no study."""
+    try:
+        return function(*args)
+    except SpiceError as fault:
+        return {"error": str(fault)}
+
+
 def distortion(attempt, folder):
     """HD2 and HD3 at tt and the candidate's gmc code, the outputs held."""
     candidate = attempt["candidate"]
@@ -198,7 +237,7 @@ def run(build, workers=None):
     attempts = []
     for attempt in ATTEMPTS:
         folder = build / "runs" / attempt["name"]
-        rows = many([(point, attempt, corner, code, folder / f"{corner}_{code}") for corner, code in points])
+        rows = many([(attempt_point, attempt, corner, code, folder / f"{corner}_{code}") for corner, code in points])
         attempts.append({**attempt, "points": rows, "misses": misses(rows)})
 
     picked, final = chosen(attempts), finals(attempts)
@@ -206,11 +245,12 @@ def run(build, workers=None):
     for candidate, name in final.items():
         attempt = next(a for a in attempts if a["name"] == name)
         folder = build / "runs" / name
-        jobs = [(distortion, attempt, folder / "hd3")]
-        jobs += [(fast_alone, attempt, corner, code, folder / f"{corner}_{code}") for corner, code in points]
+        jobs = [(recorded, distortion, attempt, folder / "hd3")]
+        jobs += [(recorded, fast_alone, attempt, corner, code, folder / f"{corner}_{code}")
+                 for corner, code in points]
         found = many(jobs)
         hd3[candidate], steps[candidate] = found[0], found[1:]
-        jobs = [(point, attempt, corner, code, folder / f"{corner}_{code}_seed{seed}", seed, False)
+        jobs = [(sample, attempt, corner, code, folder / f"{corner}_{code}_seed{seed}", seed)
                 for corner in SAMPLE_CORNERS for code in CODES for seed in range(1, SAMPLES + 1)]
         samples[candidate] = many(jobs)
     return {"run": stamp, "corners": corner_set, "attempts": attempts, "chosen": picked, "final": final,

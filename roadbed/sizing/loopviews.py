@@ -31,6 +31,14 @@ def table(header, rows, intro):
     return [intro, "", *views.table(header, rows)]
 
 
+def least_margin(group, path):
+    """The least phase margin of a group, and how many samples had no unity crossing."""
+    margins = [row[path]["phase_margin_deg"] for row in group if "phase_margin_deg" in row[path]]
+    broken = len(group) - len(margins)
+    text = f"{min(margins):.1f}" if margins else "none"
+    return text + (f" ({broken} without a crossing)" if broken else "")
+
+
 def where(row):
     return f"{row['corner']} code {row['code']}"
 
@@ -129,12 +137,17 @@ def chosen_sections(lines, number, candidate, attempt, design, result, picked=Tr
 
 
 def loop_sections(lines, number, candidate, attempt, result):
-    points = attempt["points"]
+    points = [row for row in attempt["points"] if "error" not in row]
 
     lines += section(number, f"Loop gain, {candidate}")
-    rows = [[where(row), f"{row['fast']['peak_db']:.1f}", f"{row['fast']['ugf_hz'] / 1e6:.2f}",
-             f"{row['fast']['phase_margin_deg']:.1f}", f"{row['slow']['dc_gain_db']:.1f}",
-             f"{row['slow']['ugf_hz'] / 1e6:.2f}", f"{row['slow']['phase_margin_deg']:.1f}"] for row in points]
+    def gains(figures, names):
+        if "error" in figures:
+            return ["no crossing"] + [""] * (len(names) - 1)
+        return [f"{figures[name] / scale:.{digits}f}" for name, scale, digits in names]
+
+    fast_names = (("peak_db", 1, 1), ("ugf_hz", 1e6, 2), ("phase_margin_deg", 1, 1))
+    slow_names = (("dc_gain_db", 1, 1), ("ugf_hz", 1e6, 2), ("phase_margin_deg", 1, 1))
+    rows = [[where(row), *gains(row["fast"], fast_names), *gains(row["slow"], slow_names)] for row in points]
     lines += table(["Point", "Fast peak (dB)", "Fast ugf (MHz)", "Fast margin (deg)", "Slow dc (dB)",
                     "Slow ugf (MHz)", "Slow margin (deg)"], rows,
                    f"Tian's return ratio at each break, with the other path closed, on the {attempt['split']} "
@@ -161,7 +174,10 @@ def loop_sections(lines, number, candidate, attempt, result):
     if steps:
         lines += section(number, f"Current step, {candidate}")
         rows = []
-        for step in steps:
+        for step, row in zip(steps, attempt["points"]):
+            if "error" in step:
+                rows.append([where(row), f"not measured: {step['error']}", "", "", "", "", ""])
+                continue
             rows.append([where(step), f"{step['peak_mv']:+.2f}", f"{step['recovery_us']:.2f}",
                          f"{step['alone']['dc_gain_db']:.1f}", f"{step['alone']['phase_margin_deg']:.1f}",
                          f"{step['follow']:.3f} / {step['two_pole_follow']:.3f}",
@@ -176,7 +192,11 @@ def loop_sections(lines, number, candidate, attempt, result):
         number += 1
 
     hd3 = result.get("hd3", {}).get(candidate)
-    if hd3:
+    if hd3 and "error" in hd3:
+        lines += section(number, f"Distortion, {candidate}")
+        lines += [f"The hd3 run gave no figure: {hd3['error']}", ""]
+        number += 1
+    elif hd3:
         lines += section(number, f"Distortion, {candidate}")
         lines += table(["Point", "HD3 (dBc)", "HD2 (dBc)", "Gm / gmc", "Probe's HD3"],
                        [[where(hd3), f"{hd3['hd3_dbc']:.1f}", f"{hd3['hd2_dbc']:.1f}", f"{hd3['gm_ratio']:.3f}",
@@ -203,18 +223,23 @@ def loop_sections(lines, number, candidate, attempt, result):
         rows = []
         for corner in loopstudy.SAMPLE_CORNERS:
             for code in loopstudy.CODES:
-                group = [row for row in samples if row["corner"] == corner and row["code"] == code]
+                every = [row for row in samples if row["corner"] == corner and row["code"] == code]
+                group = [row for row in every if "error" not in row]
+                if not every:
+                    continue
                 if not group:
+                    rows.append([f"{corner} code {code}", f"{len(every)}, every run failed", *[""] * 10])
                     continue
                 errors = [row["cm_error_mv"] for row in group]
                 met, worst, _ = loopstudy.cmloop.count_within(errors, loopstudy.CM_LIMIT_MV)
                 supply = [row["supply_ua"] for row in group]
                 mean, sigma = statistics.fmean(supply), statistics.stdev(supply) if len(supply) > 1 else 0.0
                 within = sum(value <= loopstudy.SUPPLY_LIMIT_UA for value in supply)
-                rows.append([f"{corner} code {code}", str(len(group)), f"{met}", f"{worst:+.1f}",
+                failed = len(every) - len(group)
+                rows.append([f"{corner} code {code}", f"{len(every)}" + (f", {failed} failed" if failed else ""),
+                             f"{met}", f"{worst:+.1f}",
                              f"{statistics.stdev(errors) if len(errors) > 1 else 0.0:.1f}",
-                             f"{min(row['fast']['phase_margin_deg'] for row in group):.1f}",
-                             f"{min(row['slow']['phase_margin_deg'] for row in group):.1f}",
+                             least_margin(group, "fast"), least_margin(group, "slow"),
                              f"{mean:.2f} +- {sigma:.2f}", f"{max(supply):.2f}", f"{mean + 3 * sigma:.2f}",
                              f"{within}", f"{min(row['trim_ua'] for row in group):.2f}"])
         lines += table(["Point", "Samples", "Within 20 mV", "Worst error (mV)", "Error sigma (mV)",
