@@ -15,26 +15,28 @@ records the time of every step here, measured on this kind of machine.
 -----------------
 
 The times below come from one run of ``bash .ci/run`` on a fresh clone of
-commit 3818372 beside the shared folder, with an empty HOME, limited to two
-cores with ``taskset -c 0,1``. It ended with status 0 after 1495 s. Other
-simulations ran on the machine's remaining six cores at the same time. The
+commit 1c08c0c beside the shared folder, with an empty HOME, limited to two
+cores with ``taskset -c 0,1``. It ended with status 0 after 1480 s. The
+loop study ran on the machine's remaining six cores at the same time. The
 plan's estimate is given beside each step where the plan has one.
 
 ==============================================  ============  ====================
 Step                                            Measured (s)  Estimate (min)
 ==============================================  ============  ====================
-installs (apt)                                  3             4, with the builds
-virtual environment, pip and pytest             121           3
+installs (apt)                                  2             4, with the builds
+virtual environment, pip and pytest             151           3
 make layout, ringcheck and stress, prims        2             in the installs
-make layout, ringcheck and stress, dac6,        10            in the installs
+make layout, ringcheck and stress, dac6,        13            in the installs
 with the d_cosim library
-signoff run signoff/prims.toml                  379           5
-signoff run signoff/dac6.toml                   979           18
+signoff run signoff/prims.toml                  361           5
+signoff run signoff/dac6.toml                   950           18
 signoff run signoff/tuneslice.toml              1             22
-total                                           1495          52
+total                                           1480          52
 ==============================================  ============  ====================
 
-pytest takes 88 s of its step for 897 tests. Of these, tests/test_cosim.py
+pytest takes 111 s of its step for 1072 tests, of which the loop study's
+(tests/test_cmloop.py, test_sizing_loop.py, test_scaledloop.py and
+test_loopstudy.py) run no simulation. Of these, tests/test_cosim.py
 builds the d_cosim library with the project's make rule (about 7 s) and
 runs the co-simulated static deck on dac6 beside the DC-sweep deck (about
 25 s). pip also installs pygmid, scipy and matplotlib for the sizing study.
@@ -48,16 +50,17 @@ three times.
 The prims run holds 240 mismatch simulations for its six sigma rows, the
 extraction of the abutment cell with its 192 placements and of the two
 source arrays, and three planted faults, each of which rebuilds the layouts
-in a copy of the project. Its spec check took 358 s of the 379 s. Most of
+in a copy of the project. In the run of commit 3818372 its spec check took
+358 s of the 379 s. Most of
 that is the array bench, whose 45 runs each read the extracted netlist of
 array_p with its 51,000 resistors, about 5.5 s a run on one core.
 
 3. The extracted dac6
 ---------------------
 
-The dac6 run checks the wired block in DRC (9 s), LVS (4 s) and extraction
-(3 s), simulates its C-extracted netlist and plants two faults. Its spec
-check took 809 s: the static bench at five corners and over 40 samples (45
+In the run of commit 3818372 (1495 s in all) the dac6 run checked the
+wired block in DRC (9 s), LVS (4 s) and extraction (3 s), simulated its
+C-extracted netlist and planted two faults. Its spec check took 809 s: the static bench at five corners and over 40 samples (45
 runs), the compliance and settle benches at five corners. The start and end
 times of each run folder give the time of one run, with two running at a
 time on the two cores, as listed below.
@@ -90,4 +93,7 @@ bench NAME=dac6 CORNER=c VDD=1.08`` 143 s to 204 s at each of the five
 corners.
 The schematic runs of the bias DAC datasheet, section 8, took 56 s on six
 cores from a clean clone of commit 3818372, and on the same clone the RC
-extraction of dac6 took 17 s and its DC sweep 305 s on one core.
+extraction of dac6 took 17 s and its DC sweep 305 s on one core. ``make loop``, the common-mode loop study,
+took 44 min on six cores (``taskset -c 2-7``) from a clean clone of commit
+1c08c0c, with ten attempts at ten points, steps and hd3 of each candidate's
+last loop and 320 mismatch samples; it is not part of CI.

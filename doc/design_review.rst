@@ -80,9 +80,11 @@ most serious first, with the state of their cover in this repository.
      - serious
      - gm and hd3 tie the outputs to vcm for AC only, and a cmfb bench
        runs with free outputs from 0 V and from vdd.
-     - Not built. The cmfb bench (step 6) and the fault
-       cmfb_inputs_swapped (step 7). Pending: ``tuneslice:spec:*``,
-       ``fault:cmfb_inputs_swapped``.
+     - Partly built. The loop study closes a MOS common-mode loop on
+       both candidates and starts it from both rails (Common-mode loop of
+       the transconductor slice). The cmfb bench of the slice (step 6) and
+       the fault cmfb_inputs_swapped (step 7) are not built. Pending:
+       ``tuneslice:spec:*``, ``fault:cmfb_inputs_swapped``.
    * - 4
      - A dead binary unit still raises the output by about 1e-5 LSB, so a
        missing code counted as monotonic.
@@ -474,28 +476,53 @@ study (``make loop``, doc/cmloop.rst), on the schematic.
        4 mV offset sigma or less; the fast path sets the phase margin
        with more than one load finger of range; cm_error is held over 40
        samples at tt and ff 85 C at codes 0 and 63.
-     - C1TEXT
+     - Built in the loop study for both candidates. The slow path senses
+       the slice's own outputs through two nfet_01v8_lvt 4/2 pairs; the
+       fast path has a tail a side and a range of 1.29 load fingers a side
+       on the DAC-tuned candidate. Over 40 samples at tt and ff_hot, codes
+       0 and 63, the chosen DAC-tuned loop keeps 160 of 160 within 20 mV
+       (worst +9.1 mV, sigma 2.6 to 2.9 mV), and the doublet's last loop
+       160 of 160 (worst +12.9 mV) (Common-mode loop of the transconductor
+       slice, section 2 and the mismatch sections; ``make loop`` at commit
+       1c08c0c). The slice's cmfb bench comes with the tuneslice
+       schematic. Pending: ``tuneslice:spec:*``.
    * - C2
      - The probe's mismatch figures rested on an ideal 10 kohm between
        the outputs.
      - serious
      - The cmfb bench puts a second slice wired as the damping cell on
        the outputs as the differential dc path.
-     - C2TEXT
+     - Built in the loop study. Every attempt runs with the 2 pF floating
+       Cm and a following slice, and the chosen loop of each candidate
+       with a second slice core wired as the damping cell, whose own
+       current is left out of the supply figure. The gm and hd3 benches of
+       the slice come with its schematic. Pending: ``tuneslice:spec:*``.
    * - C3
      - cm_start misses 2 us when the slow path's MOS capacitor starts
        discharged.
      - moderate
      - The slow path's capacitor is preset at enable, and the loop is
        started once with every loop capacitor discharged.
-     - C3TEXT
+     - Built in the loop study. The slow path's capacitor and the vcm
+       filter are preset while enable is high, and every point starts from
+       both rails with the capacitors at their operating point and
+       discharged. The chosen DAC-tuned loop leaves the 20 mV band by
+       1.60 us at worst. The doublet's scaled loop misses it: started
+       discharged it stays outside the band at tt, code 0, with the vcm
+       filter (inf) and takes 4.77 us at ff, code 0, without it; this miss
+       is listed in the loop study's attempts.
    * - C4
      - The supply has almost no margin under mismatch (6 of 40 samples
        over 50 uA at ff 85 C).
      - moderate
      - About three sigma of margin at ff 85 C, with the base diode and its
        feed built from several matched units.
-     - C4TEXT
+     - Partly built. Over 40 samples at ff_hot, code 63, the chosen
+       DAC-tuned loop's slice draws 45.21 uA with a sigma of 1.14 uA
+       (worst 46.96 uA), so mean plus three sigma is 48.61 uA; the
+       doublet's last loop 43.10 +- 0.96 uA (45.99 uA at three sigma). The
+       base diode and its feed are still one 4/2 diode fed by two DAC
+       units, as in the probe.
    * - C5
      - The probe's worst phase margin was not the floor (36.1 degrees
        under mismatch at ff 85 C, code 0), and the one-sided trim fell
@@ -503,7 +530,13 @@ study (``make loop``, doc/cmloop.rst), on the schematic.
      - minor
      - Phase margins come from the 40-sample runs at ff 85 C, and the
        fixed sinks keep the trim from reaching zero.
-     - C5TEXT
+     - Built in the loop study. The least phase margin over the 160
+       samples of the chosen DAC-tuned loop is 54.2 degrees on the fast
+       path (ff_hot, code 0) and 66.9 degrees on the slow path, and its
+       trim current never falls below 0.29 uA. The doublet's last loop
+       falls to 44.1 degrees (ff_hot, code 0) and its steering current to
+       0.05 uA, under the study's 45 degree goal. Supplies other than
+       1.08 V were not run.
 
 8. Rules for parts not built yet
 --------------------------------

@@ -179,3 +179,14 @@ def test_point_without_figures_is_a_miss():
     failed = {"corner": "ss", "code": 0, "seed": None, "error": "ngspice ended with 1"}
     assert loopstudy.misses([row(), failed]) == ["no figures at ss code 0: ngspice ended with 1"]
     assert loopstudy.misses([failed]) == ["no figures at ss code 0: ngspice ended with 1"]
+
+
+def test_bar_in_a_cell_is_escaped():
+    found = result()
+    found["attempts"][0]["misses"] = ["fast path at tt code 0: |T| never falls through unity"]
+    assert "\\|T\\| never falls through unity" in loopviews.datasheet(found)
+
+
+def test_views_need_results(tmp_path, capsys):
+    assert loopstudy.main(["--views", str(tmp_path)]) == 1
+    assert "results.json is missing" in capsys.readouterr().err

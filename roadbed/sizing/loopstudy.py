@@ -1,12 +1,13 @@
 # ============================================================================
 # loopstudy.py    Common-mode loop study: attempts, corners and samples
 # ============================================================================
-"""Usage: python -m roadbed.sizing.loopstudy [BUILD]   (make loop)
+"""Usage: python -m roadbed.sizing.loopstudy [--views] [BUILD]   (make loop)
 
 Runs every attempt of the common-mode loop at the study's five corners and
 codes 0 and 63, then the chosen loop's current steps and mismatch samples,
 and writes doc/cmloop.rst from the results. Runs and results.json stay in
-BUILD (build/loop).
+BUILD (build/loop). --views writes doc/cmloop.rst again from the
+results.json of an earlier run, which keeps that run's commit.
 """
 
 import json
@@ -259,10 +260,19 @@ def run(build, workers=None):
 
 def main(argv):
     from . import loopviews
+    views_only = "--views" in argv
+    argv = [word for word in argv if word != "--views"]
     build = Path(argv[0]) if argv else study.ROOT / "build" / "loop"
-    build.mkdir(parents=True, exist_ok=True)
-    result = run(build)
-    (build / "results.json").write_text(json.dumps(result, indent=1, default=str))
+    if views_only:
+        path = build / "results.json"
+        if not path.is_file():
+            print(f"loop: {path} is missing; run make loop first", file=sys.stderr)
+            return 1
+        result = json.loads(path.read_text())
+    else:
+        build.mkdir(parents=True, exist_ok=True)
+        result = run(build)
+        (build / "results.json").write_text(json.dumps(result, indent=1, default=str))
     (study.ROOT / "doc" / "cmloop.rst").write_text(loopviews.datasheet(result))
     for attempt in result["attempts"]:
         for miss in attempt["misses"]:

@@ -27,7 +27,8 @@ PROBE_HD3 = {"e14p": "-47.8 dBc (round 5, with its loop)", "f61r6": "-45.1 dBc (
 
 
 def table(header, rows, intro):
-    """A list-table introduced by a sentence."""
+    """A list-table introduced by a sentence; a bar in a cell is escaped, so |T| stays text."""
+    rows = [[str(cell).replace("|", "\\|") for cell in row] for row in rows]
     return [intro, "", *views.table(header, rows)]
 
 
