@@ -22,6 +22,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from roadbed import Cell, RoadbedError, array, guard_ring, mirror, mos, place_stack, source_array, tech, via_stack  # noqa: E402
+from roadbed.tech import snap  # noqa: E402
 
 SIZES = ROOT / "blocks" / "sizing.toml"
 BITS  = (3, 3)
@@ -75,10 +76,6 @@ def segments(bits=BITS):
 # ----------------------------------------------------------------------------
 # Geometry helpers
 # ----------------------------------------------------------------------------
-
-def snap(value):
-    return tech.snap(value)
-
 
 def extent(cell, layers=DRAWN):
     """Box of a cell's shapes on the given layers, in its own um."""

@@ -178,3 +178,12 @@ def test_instance_names_unique(changes, split):
         names = [line.split()[0].lower() for line in lines if line.strip() and not line.startswith(("*", "."))]
         repeated = sorted({name for name in names if names.count(name) > 1})
         assert repeated == [], repeated
+
+
+@pytest.mark.parametrize("text, words", [("time error\n0 0.1\n", "at least two"),
+                                         ("error time\n0 0.1\n1e-9 0.1\n", "not the scale 'time'"),
+                                         ("time common\n0 nan\n1e-9 0.1\n", "not a finite number")])
+def test_tran_file_refused(tmp_path, text, words):
+    (tmp_path / "step.txt").write_text(text)
+    with pytest.raises(SpiceError, match=words):
+        loop.read_tran(tmp_path / "step.txt", ("error",) if "error" in text else ("common",))

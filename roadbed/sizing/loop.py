@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import cmloop, tech
+from .. import benchpost, cmloop, tech
 from . import candidates, dac, scaledloop, spice, study
 from .candidates import place
 from .slice import CM, supply_branch
@@ -165,6 +165,29 @@ def filter_lines(design):
     return lines
 
 
+def sense_pairs(sense, sensed, tail="cs"):
+    """Fast sense devices on one tail: the outputs into sa, the reference into sb."""
+    lines = place("sna", "sa", "outa", tail, "0", sense)
+    lines += place("snb", "sa", "outb", tail, "0", sense)
+    lines += place("sra", "sb", sensed, tail, "0", sense)
+    return lines + place("srb", "sb", sensed, tail, "0", sense)
+
+
+def sense_diodes(sa_diode, sb_diode):
+    lines = place("pa", "sa", "sa", "vdd_loop", "vdd_loop", sa_diode)
+    return lines + place("pb", "sb", "sb", "vdd_loop", "vdd_loop", sb_diode)
+
+
+def amplifier(pair, mirror, reference):
+    """Slow path pairs, each output against the reference on a tail of its own, into a pfet mirror."""
+    lines = place("ua", "vn", "outa", "co", "0", pair)
+    lines += place("ub", "vn", "outb", "cob", "0", pair)
+    lines += place("uc", "od", reference, "co", "0", pair)
+    lines += place("ud", "od", reference, "cob", "0", pair)
+    lines += place("um", "od", "od", "vdd_slow", "vdd_slow", mirror)
+    return lines + place("un", "vn", "od", "vdd_slow", "vdd_slow", mirror)
+
+
 def loop_lines(sizes, candidate, design=None, fast_reference=None):
     """The loop's own devices: fast path, slow path, preset and vcm filter, kit MOS devices only.
 
@@ -190,22 +213,13 @@ def loop_lines(sizes, candidate, design=None, fast_reference=None):
         lines += strings("st", "csa", "vbase", unit, fast["tail"] // 2)
         lines += strings("sv", "csb", "vbase", unit, fast["tail"] // 2)
     else:
-        lines = place("sna", "sa", "outa", "cs", "0", fast["sense"])
-        lines += place("snb", "sa", "outb", "cs", "0", fast["sense"])
-        lines += place("sra", "sb", sensed, "cs", "0", fast["sense"])
-        lines += place("srb", "sb", sensed, "cs", "0", fast["sense"])
+        lines = sense_pairs(fast["sense"], sensed)
         lines += strings("st", "cs", "vbase", unit, fast["tail"])
-    lines += place("pa", "sa", "sa", "vdd_loop", "vdd_loop", fast["sa_diode"])
-    lines += place("pb", "sb", "sb", "vdd_loop", "vdd_loop", fast["sb_diode"])
+    lines += sense_diodes(fast["sa_diode"], fast["sb_diode"])
     lines += strings("xs", "sb", "vbase", unit, fast["sink"])
 
     # slow path amplifier
-    lines += place("ua", "vn", "outa", "co", "0", slow["pair"])
-    lines += place("ub", "vn", "outb", "cob", "0", slow["pair"])
-    lines += place("uc", "od", reference, "co", "0", slow["pair"])
-    lines += place("ud", "od", reference, "cob", "0", slow["pair"])
-    lines += place("um", "od", "od", "vdd_slow", "vdd_slow", slow["mirror"])
-    lines += place("un", "vn", "od", "vdd_slow", "vdd_slow", slow["mirror"])
+    lines += amplifier(slow["pair"], slow["mirror"], reference)
     lines += strings("ut", "co", "vbase", unit, slow["tail"])
     lines += strings("uu", "cob", "vbase", unit, slow["tail"])
     lines += place("cn", "0", "vn", "0", "0", slow["capacitor"])
@@ -495,24 +509,14 @@ def stability(folder, path):
 # ----------------------------------------------------------------------------
 
 def read_tran(path, columns):
-    """Time and the named real columns of a tran wrdata file written with wr_singlescale and wr_vecnames."""
-    path = Path(path)
-    if not path.is_file():
-        raise SpiceError(f"{path} is missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0][0] != "time":
-        raise SpiceError(f"{path}: no header of time and vector names")
-    names = lines[0]
-    for name in columns:
-        if name not in names:
-            raise SpiceError(f"{path}: no column {name}, the header holds {' '.join(names)}")
+    """Time and the named real columns of a tran wrdata file, read by the bench posts' table reader."""
     try:
-        table = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as fault:
-        raise SpiceError(f"{path} is garbled: {fault}") from None
-    if table.ndim != 2 or len(table) < 2 or table.shape[1] != len(names) or not np.isfinite(table).all():
-        raise SpiceError(f"{path}: {len(lines) - 1} rows that do not fill the {len(names)} columns with numbers")
-    return table[:, 0], {name: table[:, names.index(name)] for name in columns}
+        table = benchpost.read_table(Path(path), "time", tuple(columns))
+    except benchpost.PostError as fault:
+        raise SpiceError(str(fault)) from None
+    if len(table["time"]) < 2:
+        raise SpiceError(f"{path}: one row, a transient needs at least two")
+    return np.array(table["time"]), {name: np.array(table[name]) for name in columns}
 
 
 def start_deck(candidate, corner_name, code, seed=None, start="low", preset=True, discharged=False,
@@ -635,12 +639,19 @@ def step_figures(folder):
 # ----------------------------------------------------------------------------
 
 def measure(candidate, corner_name, code, folder, seed=None, split="inductor", sizes=None, design=None):
-    """Operating point and both loop gains of one point, run in folder/op and folder/tian."""
+    """Operating point and both loop gains of one point, run in folder/op and folder/tian.
+
+    A path whose return ratio gives no figure (it never crosses unity) is
+    kept as {"error": why}, so that the point still counts as a miss.
+    """
     sizes = sizes_or_study(sizes)
     folder = Path(folder)
     stdout = spice.run(op_deck(candidate, corner_name, code, seed, split, sizes, design), folder / "op")
     row = op_figures(stdout, candidate, sizes, str(folder / "op"), design, split)
     spice.run(tian_deck(candidate, corner_name, code, seed, split, sizes=sizes, design=design), folder / "tian")
-    row["fast"] = stability(folder / "tian", "fast")
-    row["slow"] = stability(folder / "tian", "slow")
+    for path in ("fast", "slow"):
+        try:
+            row[path] = stability(folder / "tian", path)
+        except SpiceError as fault:
+            row[path] = {"error": str(fault).split(": ", 1)[-1]}
     return row

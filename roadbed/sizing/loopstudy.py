@@ -29,6 +29,7 @@ START_LIMIT_US = 2.0           # cm_start, locked
 SUPPLY_LIMIT_UA = 50.0         # supply, locked
 MARGIN_GOAL_DEG = 45.0         # phase margin, the study's goal
 STARTS = (("low", False), ("high", False), ("low", True), ("high", True))
+START_TAGS = tuple(f"start_{start}" + ("_discharged" if discharged else "") for start, discharged in STARTS)
 HD3_CODES = {"e14p": 14, "f61r6": 35}   # the probe's gmc code at tt
 
 FILTER = {"filter": loop.FILTER}
@@ -97,14 +98,7 @@ def point(attempt, corner, code, folder, seed=None, starts=True):
     """Operating point, both loop gains and, unless left out, the four start-up runs of one point."""
     candidate, split, design = attempt["candidate"], attempt["split"], attempt["changes"]
     folder = Path(folder)
-    stdout = spice.run(loop.op_deck(candidate, corner, code, seed, split, design=design), folder / "op")
-    row = loop.op_figures(stdout, candidate, where=str(folder / "op"), design=design, split=split)
-    spice.run(loop.tian_deck(candidate, corner, code, seed, split, design=design), folder / "tian")
-    for path in ("fast", "slow"):
-        try:
-            row[path] = loop.stability(folder / "tian", path)
-        except SpiceError as fault:
-            row[path] = {"error": str(fault).split(": ", 1)[-1]}
+    row = loop.measure(candidate, corner, code, folder, seed=seed, split=split, design=design)
     found = {"corner": corner, "code": code, "seed": seed,
              "cm_error_mv": row["cm_error"] * 1e3, "offset_mv": row["offset"] * 1e3,
              "supply_ua": row["i_slice"] * 1e6, "loop_ua": row["i_paths"] * 1e6, "trim_ua": row["i_trim"] * 1e6,
@@ -112,8 +106,7 @@ def point(attempt, corner, code, folder, seed=None, starts=True):
              "fast": row["fast"], "slow": row["slow"]}
     if starts:
         found["starts"] = {}
-        for start, discharged in STARTS:
-            tag = f"start_{start}" + ("_discharged" if discharged else "")
+        for (start, discharged), tag in zip(STARTS, START_TAGS):
             spice.run(loop.start_deck(candidate, corner, code, seed=seed, start=start, discharged=discharged,
                                       split=split, design=design), Path(folder) / tag)
             figures = loop.start_figures(Path(folder) / tag)

@@ -161,8 +161,7 @@ def loop_sections(lines, number, candidate, attempt, result):
     for row in points:
         starts = row["starts"]
         rows.append([where(row), f"{row['cm_error_mv']:+.2f}",
-                     *[f"{starts[tag]['settle_us']:.2f}" for tag in
-                       ("start_low", "start_high", "start_low_discharged", "start_high_discharged")]])
+                     *[f"{starts[tag]['settle_us']:.2f}" for tag in loopstudy.START_TAGS]])
     lines += table(["Point", "cm_error (mV)", "From 0 V (us)", "From vdd (us)", "From 0 V, discharged (us)",
                     "From vdd, discharged (us)"], rows,
                    "The error at the operating point and the last exit from the 20 mV band after the outputs "

@@ -102,22 +102,13 @@ def lines(sizes, candidate, design, fast_reference=None):
     sensed = fast_reference or reference
 
     # fast path
-    found = place("sna", "sa", "outa", "cs", "0", parts["sense"])
-    found += place("snb", "sa", "outb", "cs", "0", parts["sense"])
-    found += place("sra", "sb", sensed, "cs", "0", parts["sense"])
-    found += place("srb", "sb", sensed, "cs", "0", parts["sense"])
+    found = loop.sense_pairs(parts["sense"], sensed)
     found += copy("st", "cs", candidate, parts["sense_tail"])
-    found += place("pa", "sa", "sa", "vdd_loop", "vdd_loop", parts["sa_diode"])
-    found += place("pb", "sb", "sb", "vdd_loop", "vdd_loop", parts["sb_diode"])
+    found += loop.sense_diodes(parts["sa_diode"], parts["sb_diode"])
     found += copy("xs", "sb", candidate, parts["sb_sink"])
 
     # slow path amplifier
-    found += place("ua", "vn", "outa", "co", "0", parts["pair"])
-    found += place("ub", "vn", "outb", "cob", "0", parts["pair"])
-    found += place("uc", "od", reference, "co", "0", parts["pair"])
-    found += place("ud", "od", reference, "cob", "0", parts["pair"])
-    found += place("um", "od", "od", "vdd_slow", "vdd_slow", parts["mirror"])
-    found += place("un", "vn", "od", "vdd_slow", "vdd_slow", parts["mirror"])
+    found += loop.amplifier(parts["pair"], parts["mirror"], reference)
 
     # The amplifier is switched off while vn is preset, because it would
     # otherwise pull vcm through the preset gate.
