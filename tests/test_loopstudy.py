@@ -85,7 +85,7 @@ def result():
     missed = dict(copy.deepcopy(attempt), name="first", misses=["cm_error +25.0 mV at tt code 63"])
     samples = [row(corner, code, error=float(seed % 7), supply=44 + seed / 40, seed=seed)
                for corner in ("tt", "ff_hot") for code in (0, 63) for seed in range(1, 5)]
-    step = {"corner": "tt", "code": 63, "alone": points[0]["fast"], "peak_mv": 5.1, "recovery_us": 0.2,
+    step = {"corner": "tt", "code": 63, "alone": points[0]["fast"], "hand_gain_db": 14.3, "peak_mv": 5.1, "recovery_us": 0.2,
             "overshoot_pct": 16.3, "two_pole_overshoot_pct": 9.6, "follow": 0.846, "two_pole_follow": 0.838}
     return {"run": {"commit": "abc1234", "ngspice": "ngspice-45"}, "corners": {"tt": 0, "ff_hot": 0},
             "attempts": [missed, attempt], "chosen": {"e14p": "chosen"}, "steps": {"e14p": [step] * 4},

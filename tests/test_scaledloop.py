@@ -116,7 +116,22 @@ def test_preset_transmission_gate_and_tail_switches():
     assert "venb enb 0 pwl(0 0 5e-07 0 5.01e-07 1.08)" in start
 
 
-@pytest.mark.parametrize("changes", [SCALED, FILTERED])
+def test_preset_from_switched_units():
+    """With preset_units, vn and the filter's capacitor take their preset from vpre, never from vcm."""
+    found = lines(changes={**FILTERED, "scaled": {"preset_units": 8}})
+    assert [words[1:5] for words in fields(found, "wnf") + fields(found, "wpf")] == [
+        ["vn", "en", "vpre", "0"], ["vn", "enb", "vpre", "vdd_slow"]]
+    assert [words[1:5] for words in fields(found, "vfnf") + fields(found, "vfpf")] == [
+        ["vcmf", "en", "vpre", "0"], ["vcmf", "enb", "vpre", "vdd_loop"]]
+    switches = [words[1:4] for words in fields(found, "pu") if re.match(r"xpu\d+wf", words[0])]
+    assert len(switches) == 8 and all(words[:2] == ["vpre", "enb"] for words in switches)
+    dumps = [words[1:3] for words in fields(found, "pu") if re.match(r"xpu\d+df", words[0])]
+    assert all(words == ["0", "vdd"] for words in dumps)
+    assert [words[1:4] for words in fields(found, "pzf")] == [["vpre", "vpre", "0"]] * 4
+    assert not [line for line in lines(changes=FILTERED) if " vpre " in line]
+
+
+@pytest.mark.parametrize("changes", [SCALED, FILTERED, {**FILTERED, "scaled": {"preset_units": 8}}])
 @pytest.mark.parametrize("split", loop.SPLITS)
 @pytest.mark.parametrize("bench", ["dc", "tian", "fast"])
 def test_instance_names_unique(changes, split, bench):

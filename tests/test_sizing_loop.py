@@ -8,12 +8,13 @@ import numpy as np
 import pytest
 
 from roadbed import cmloop, tech
-from roadbed.sizing import candidates, loop
+from roadbed.sizing import candidates, loop, loopstudy, spice
 from roadbed.sizing.spice import SpiceError
 
 SIZES   = candidates.study_sizes()
 KIT_MOS = re.compile(rf"^x\S+( \S+){{4}} {tech.PREFIX}[np]fet_01v8(_lvt)? w=[\d.]+ l=[\d.]+$")
 BENCH   = ("lsplit", "cfilter", "evnext", "lopen", "copen")
+LOOP_CHANGES = loopstudy.LOOP
 
 
 def decks(candidate="e14p", corner="tt", code=63):
@@ -187,3 +188,83 @@ def test_tran_file_refused(tmp_path, text, words):
     (tmp_path / "step.txt").write_text(text)
     with pytest.raises(SpiceError, match=words):
         loop.read_tran(tmp_path / "step.txt", ("error",) if "error" in text else ("common",))
+
+
+# ----------------------------------------------------------------------------
+# Fast path gain by hand
+# ----------------------------------------------------------------------------
+# One sense device a side on cs, a diode at sb, a controlled and a fixed
+# load finger, and an input on a tail of its own. In uS:
+#   Gs  = 10 * 10 / 20           = 5
+#   Gsb = 20 + 0.5 (diode) + 0.5 = 21
+#   Gc  = 40
+#   Go  = 1 + 1 + 1 * 1 / (8 + 1 + 1) = 2.1
+#   T0  = 5 / 21 * 40 / 2.1 = 4.5351, 13.131 dB
+
+HAND_NODES = {"sna": ("sa", "outa", "cs"), "sra": ("sb", "vcm", "cs"), "pb": ("sb", "sb", "vdd_loop"),
+              "la": ("outa", "vcmfb", "vdd_load"), "lb": ("outa", "vbl", "vdd_load"),
+              "ina": ("outa", "ga", "taila"), "tb": ("taila", "vbase", "0")}
+HAND_VALUES = {"sna": (10, 0, 0), "sra": (10, 0.5, 0), "pb": (20, 0.5, 0), "la": (40, 1, 0), "lb": (40, 1, 0),
+               "ina": (8, 1, 0), "tb": (5, 1, 0)}
+
+
+def hand_values(changes=None):
+    table = dict(HAND_VALUES, **(changes or {}))
+    return {f"{quantity}_{name}": value * 1e-6 for name, figures in table.items()
+            for quantity, value in zip(loop.SMALL_SIGNAL, figures)}
+
+
+def test_fast_gain_by_hand_case():
+    found = loop.fast_gain_by_hand(HAND_NODES, hand_values())
+    assert found["sense_s"] == pytest.approx(5e-6)
+    assert found["sb_s"] == pytest.approx(21e-6)
+    assert found["controlled_s"] == pytest.approx(40e-6)
+    assert found["output_s"] == pytest.approx(2.1e-6)
+    assert found["gain_db"] == pytest.approx(20 * np.log10(5 / 21 * 40 / 2.1), abs=1e-9)
+    assert found["gain_db"] == pytest.approx(13.131, abs=1e-3)
+
+
+def test_fast_gain_by_hand_body_effect_and_gate_on_the_output():
+    """gmbs on the reference side adds to its share; an input whose gate is an output passes its gm."""
+    found = loop.fast_gain_by_hand(HAND_NODES, hand_values({"sra": (10, 0.5, 10)}))
+    assert found["sense_s"] == pytest.approx(10e-6 * 20 / 30)
+    nodes = dict(HAND_NODES, ina=("outa", "outb", "taila"))
+    found = loop.fast_gain_by_hand(nodes, hand_values())
+    assert found["output_s"] == pytest.approx((1 + 1 + 9 * 1 / 10) * 1e-6)
+
+
+def test_fast_gain_by_hand_refuses_a_wrong_loop():
+    swapped = dict(HAND_NODES, sra=("sa", "vcm", "cs"))
+    with pytest.raises(SpiceError, match="does not pair"):
+        loop.fast_gain_by_hand(swapped, hand_values())
+    uncontrolled = dict(HAND_NODES, la=("outa", "vbl", "vdd_load"))
+    with pytest.raises(SpiceError, match="no sense pair"):
+        loop.fast_gain_by_hand(uncontrolled, hand_values())
+    with pytest.raises(KeyError):
+        loop.fast_gain_by_hand(HAND_NODES, {k: v for k, v in hand_values().items() if k != "gds_pb"})
+
+
+def test_hand_gain_refuses_missing_or_garbled_output():
+    with pytest.raises(SpiceError, match="missing"):
+        loop.hand_gain("VALUE gm_snaf0 1e-5\n", "e14p", 0, sizes=SIZES)
+    with pytest.raises(SpiceError, match="not a number"):
+        loop.hand_gain("VALUE gm_snaf0 x\n", "e14p", 0, sizes=SIZES)
+
+
+def test_small_signal_deck_prints_every_device():
+    deck = loop.small_signal_deck("e14p", "tt", 0, split="damping", sizes=SIZES, design=LOOP_CHANGES)
+    names = loop.terminals(loop.netlist(SIZES, "e14p", 0, "fast", "damping", LOOP_CHANGES))
+    assert len(re.findall(r"^echo VALUE ", deck, re.M)) == 3 * len(names)
+    assert "lopen vtg vn" in deck
+
+
+def test_hand_gain_against_tian(tmp_path):
+    """Second simulation: Tian's dc gain of the fast path alone against the hand estimate, one point."""
+    stdout = spice.run(loop.small_signal_deck("e14p", "tt", 0, split="damping", sizes=SIZES, design=LOOP_CHANGES),
+                       tmp_path / "small_signal")
+    hand = loop.hand_gain(stdout, "e14p", 0, "damping", SIZES, LOOP_CHANGES)
+    spice.run(loop.tian_deck("e14p", "tt", 0, split="damping", slow="held", sizes=SIZES, design=LOOP_CHANGES),
+              tmp_path / "tian")
+    tian = loop.stability(tmp_path / "tian", "fast")
+    assert hand["gain_db"] == pytest.approx(tian["dc_gain_db"], abs=0.5)
+    assert 10 < tian["dc_gain_db"] < 20

@@ -153,15 +153,15 @@ def load_gates(candidate, design=None):
     return ["vcmfb"] * controlled + ["vbl"] * (fingers - controlled)
 
 
-def filter_lines(design):
-    """The vcm filter of a design, none without one."""
+def filter_lines(design, preset="vcm"):
+    """The vcm filter of a design, none without one; enable ties its output to preset."""
     parts = design["filter"]
     if not parts:
         return []
     lines = place("vfr", "vcmf", "0", "vcm", "vdd_loop", parts["resistor"])
     lines += place("vfc", "0", "vcmf", "0", "0", parts["capacitor"])
-    lines += place("vfn", "vcmf", "en", "vcm", "0", parts["switch_n"])
-    lines += place("vfp", "vcmf", "enb", "vcm", "vdd_loop", parts["switch_p"])
+    lines += place("vfn", "vcmf", "en", preset, "0", parts["switch_n"])
+    lines += place("vfp", "vcmf", "enb", preset, "vdd_loop", parts["switch_p"])
     return lines
 
 
@@ -338,14 +338,19 @@ def sizes_or_study(sizes):
 # Operating point
 # ----------------------------------------------------------------------------
 
-def devices(lines):
-    """(instance, model, drain, gate) of each kit MOS line, instance without its x."""
-    found = []
+def terminals(lines):
+    """{instance: (model, drain, gate, source)} of each kit MOS line, instance without its x."""
+    found = {}
     for line in lines:
         fields = line.split()
         if fields[0].startswith("x") and len(fields) > 5 and fields[5].startswith(tech.PREFIX):
-            found.append((fields[0][1:], fields[5][len(tech.PREFIX):], fields[1], fields[2]))
+            found[fields[0][1:]] = (fields[5][len(tech.PREFIX):], *fields[1:4])
     return found
+
+
+def devices(lines):
+    """(instance, model, drain, gate) of each kit MOS line, instance without its x."""
+    return [(name, model, drain, gate) for name, (model, drain, gate, _) in terminals(lines).items()]
 
 
 def watched(candidate):
@@ -502,6 +507,92 @@ def stability(folder, path):
         return asdict(cmloop.loop_figures(freq, gain))
     except cmloop.LoopError as fault:
         raise SpiceError(f"{folder}, {path} path: {fault}") from None
+
+
+# ----------------------------------------------------------------------------
+# Fast path gain by hand
+# ----------------------------------------------------------------------------
+# With the slow path held, the fast path's dc return ratio from the output
+# common mode round to itself is
+#
+#   T0 = Gs / Gsb * Gc / Go
+#
+# Gs   the sense pairs' transconductance into sb: on each tail of a device
+#      from an output into sa or sb, the devices on the outputs (A) against
+#      the rest on that tail (B),
+#      gmA (gmB + gmbsB) / (gmA + gmbsA + gmB + gmbsB);
+# Gsb  the conductance at sb: its diodes' gm + gds, every other drain's gds
+#      (a string by its top unit's, an upper bound);
+# Gc   the gm of every load finger on vcmfb, on both outputs;
+# Go   both outputs' conductance to a common-mode volt: the gds of each
+#      device from a supply, and for the devices stacked on a tail node
+#      (sum of gm of gates on the outputs + gds) Gt / (sum of gm + gmbs +
+#      gds + Gt), Gt the gds of that tail's devices to ground.
+
+OUTPUTS = ("outa", "outb")
+SMALL_SIGNAL = ("gm", "gds", "gmbs")
+
+
+def small_signal_deck(candidate, corner_name, code, split="inductor", sizes=None, design=None):
+    """Operating point of the fast path's held bench, with gm, gds and gmbs of every kit device."""
+    sizes = sizes_or_study(sizes)
+    vdd = corner(corner_name)[2]
+    lines = [*header("fast path small-signal parameters, slow path held", candidate, corner_name, code, None),
+             *netlist(sizes, candidate, code, "fast", split, design), *enable(vdd), ".control", "op"]
+    for name, (model, *_) in terminals(netlist(sizes, candidate, code, "fast", split, design)).items():
+        for quantity in SMALL_SIGNAL:
+            lines += [f"let {quantity}_{name} = {spice.vector(model, name, quantity)}",
+                      f"echo VALUE {quantity}_{name} $&{quantity}_{name}"]
+    return deck_text(lines + ["quit", ".endc", ".end"])
+
+
+def fast_gain_by_hand(nodes, values):
+    """T0 of the fast path and its four terms from {instance: (drain, gate, source)} and {quantity_instance: value}."""
+    value = lambda quantity, name: values[f"{quantity}_{name}"]
+    tails = {source for drain, gate, source in nodes.values() if drain in ("sa", "sb") and gate in OUTPUTS}
+    sense = {tail: {"A": [], "B": []} for tail in tails}
+    for name, (drain, gate, source) in nodes.items():
+        if drain in ("sa", "sb") and source in tails:
+            sense[source]["A" if gate in OUTPUTS else "B"].append(name)
+    gs = 0.0
+    for tail, group in sense.items():
+        if not group["A"] or not group["B"] or any(nodes[name][0] != "sb" for name in group["B"]):
+            raise SpiceError(f"sense tail {tail} does not pair the outputs into sa against the reference into sb")
+        gm_a = sum(value("gm", name) for name in group["A"])
+        full_a = sum(value("gm", name) + value("gmbs", name) for name in group["A"])
+        full_b = sum(value("gm", name) + value("gmbs", name) for name in group["B"])
+        gs += gm_a * full_b / (full_a + full_b)
+    gsb = sum(value("gds", name) + (value("gm", name) if gate == "sb" else 0)
+              for name, (drain, gate, _) in nodes.items() if drain == "sb")
+    gc = sum(value("gm", name) for name, (drain, gate, _) in nodes.items() if drain in OUTPUTS and gate == "vcmfb")
+    if not gs or not gsb or not gc:
+        raise SpiceError("the fast path has no sense pair, sb diode or load finger on vcmfb")
+
+    go, stacks = 0.0, {}
+    for name, (drain, gate, source) in nodes.items():
+        if drain not in OUTPUTS:
+            continue
+        if source.startswith("vdd"):
+            go += value("gds", name)
+        else:
+            stacks.setdefault(source, []).append(name)
+    for tail, stacked in stacks.items():
+        gt = sum(value("gds", name) for name, (drain, _, source) in nodes.items() if drain == tail and source == "0")
+        through = sum(value("gds", name) + (value("gm", name) if nodes[name][1] in OUTPUTS else 0)
+                      for name in stacked)
+        whole_stack = sum(value("gm", name) + value("gmbs", name) + value("gds", name) for name in stacked)
+        go += through * gt / (whole_stack + gt)
+    gain = gs / gsb * gc / go
+    return {"sense_s": gs, "sb_s": gsb, "controlled_s": gc, "output_s": go, "gain_db": 20 * math.log10(gain)}
+
+
+def hand_gain(stdout, candidate, code, split="inductor", sizes=None, design=None, where="small-signal op"):
+    """fast_gain_by_hand on the VALUE lines of small_signal_deck's run."""
+    sizes = sizes_or_study(sizes)
+    nodes = {name: (drain, gate, source) for name, (_, drain, gate, source)
+             in terminals(netlist(sizes, candidate, code, "fast", split, design)).items()}
+    values = read_values(stdout, [f"{quantity}_{name}" for name in nodes for quantity in SMALL_SIGNAL], where)
+    return fast_gain_by_hand(nodes, values)
 
 
 # ----------------------------------------------------------------------------

@@ -39,6 +39,7 @@ WIDE = {"fast": {"tail": 20, "sink": 4}}
 RANGE = {"fast": {"tail": 18, "sink": 5}}
 LOOP = {**FILTER, **SPLIT, **MIRROR, **RANGE}
 SCALED = {"kind": "scaled"}
+PRESET = {"scaled": {"preset_units": 8}}
 
 # ----------------------------------------------------------------------------
 # Attempts
@@ -71,6 +72,9 @@ ATTEMPTS = (
      "change": "vcm filter for the sense gates, shorted at enable"},
     {"name": "doublet_damping", "candidate": "f61r6", "split": "damping", "changes": {**SCALED, **FILTER},
      "change": "the filtered loop with the damping cell as the differential dc path"},
+    {"name": "doublet_preset", "candidate": "f61r6", "split": "damping", "changes": {**SCALED, **FILTER, **PRESET},
+     "change": "vn and the filter's capacitor preset from eight switched DAC units into a diode, in place of vcm, "
+               "whose replica carries 0.27 uA at code 0 and is pulled towards 0 V by the discharged capacitors"},
 )
 
 
@@ -171,13 +175,18 @@ def where(row):
 # ----------------------------------------------------------------------------
 # With the trim gate held, a step of the fast path's reference reaches the
 # outputs through T/(1 + T). Its final value and overshoot are set beside
-# those of a two-pole loop with Tian's dc gain, unity frequency and margin.
+# those of a two-pole loop with Tian's dc gain, unity frequency and margin,
+# and Tian's dc gain beside loop.fast_gain_by_hand on the same bench's
+# operating point.
 
 def fast_alone(attempt, corner, code, folder):
     candidate, split, design = attempt["candidate"], attempt["split"], attempt["changes"]
     folder = Path(folder)
     spice.run(loop.tian_deck(candidate, corner, code, split=split, slow="held", design=design), folder / "tian_fast")
     alone = loop.stability(folder / "tian_fast", "fast")
+    stdout = spice.run(loop.small_signal_deck(candidate, corner, code, split=split, design=design),
+                       folder / "small_signal")
+    hand = loop.hand_gain(stdout, candidate, code, split, design=design, where=str(folder / "small_signal"))
     spice.run(loop.step_deck(candidate, corner, code, split=split, design=design), folder / "step")
     step = loop.step_figures(folder / "step")
     spice.run(loop.reference_deck(candidate, corner, code, split=split, design=design), folder / "reference")
@@ -192,7 +201,7 @@ def fast_alone(attempt, corner, code, folder):
         estimate = cmloop.two_pole_overshoot(alone["dc_gain_db"], alone["ugf_hz"], alone["phase_margin_deg"])
     except cmloop.LoopError as fault:
         raise SpiceError(f"{folder / 'reference'}: {fault}") from None
-    return {"corner": corner, "code": code, "alone": alone, "peak_mv": step["peak"] * 1e3,
+    return {"corner": corner, "code": code, "alone": alone, "hand_gain_db": hand["gain_db"], "peak_mv": step["peak"] * 1e3,
             "recovery_us": step["recovery"] * 1e6, "overshoot_pct": percent, "two_pole_overshoot_pct": estimate,
             "follow": float((common[-1] - before[-1]) / loop.REFERENCE_STEP), "two_pole_follow": gain / (1 + gain)}
 

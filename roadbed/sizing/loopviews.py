@@ -176,19 +176,24 @@ def loop_sections(lines, number, candidate, attempt, result):
         rows = []
         for step, row in zip(steps, attempt["points"]):
             if "error" in step:
-                rows.append([where(row), f"not measured: {step['error']}", "", "", "", "", ""])
+                rows.append([where(row), f"not measured: {step['error']}", "", "", "", "", "", ""])
                 continue
+            hand = f"{step['hand_gain_db']:.1f}" if "hand_gain_db" in step else "not run"
             rows.append([where(step), f"{step['peak_mv']:+.2f}", f"{step['recovery_us']:.2f}",
-                         f"{step['alone']['dc_gain_db']:.1f}", f"{step['alone']['phase_margin_deg']:.1f}",
+                         f"{step['alone']['dc_gain_db']:.1f}", hand, f"{step['alone']['phase_margin_deg']:.1f}",
                          f"{step['follow']:.3f} / {step['two_pole_follow']:.3f}",
                          f"{step['overshoot_pct']:.1f} / {step['two_pole_overshoot_pct']:.1f}"])
-        lines += table(["Point", "Peak (mV)", "Recovery (us)", "Fast alone dc (dB)", "Fast alone margin (deg)",
+        lines += table(["Point", "Peak (mV)", "Recovery (us)", "Fast alone dc (dB)", "By hand (dB)",
+                        "Fast alone margin (deg)",
                         "Final gain, step / two-pole", "Overshoot (%), step / two-pole"], rows,
                        f"A {loop.STEP_CURRENT * 1e9:g} nA step into each output moves the common mode by the peak "
                        "below, and the slow path takes it away in the recovery time. With the slow path held, a "
                        f"{loop.REFERENCE_STEP * 1e3:g} mV step of the fast path's reference reaches the outputs "
                        "through T/(1 + T). Its final gain and overshoot are set beside those of a two-pole loop "
-                       "with the dc gain, unity frequency and margin of Tian's run of the fast path alone.")
+                       "with the dc gain, unity frequency and margin of Tian's run of the fast path alone, and "
+                       "that dc gain beside the one worked by hand from the small-signal parameters of the same "
+                       "operating point (sense transconductance over the conductance at sb, times the controlled "
+                       "fingers' gm over the outputs' common-mode conductance).")
         number += 1
 
     hd3 = result.get("hd3", {}).get(candidate)

@@ -2,7 +2,7 @@
 # scaledloop.py    Code-scaled two-path common-mode loop on the slice tails
 # ============================================================================
 
-from . import candidates, spice
+from . import candidates, dac, spice
 from .candidates import place
 from .spice import SpiceError
 
@@ -35,7 +35,9 @@ SCALED = {
     "vbl_diode":      ("pfet_01v8_lvt", 8, 1,   1),
     "vbl_sink":       0.1,
 
-    # preset at enable
+    # preset at enable, from vcm, or from switched units of the DAC into a
+    # diode when preset_units is not 0
+    "preset_units":   0,
     "gate_n":         ("nfet_01v8",     1, 0.5, 1),
     "gate_p":         ("pfet_01v8_lvt", 1, 0.5, 1),
     "time":           0.5e-6,
@@ -127,10 +129,19 @@ def lines(sizes, candidate, design, fast_reference=None):
     found += place("kd", "vdd_slow", reference, "ks", "0", parts["steer"])
     found += copy("kt", "ks", candidate, parts["steer_tail"])
 
-    # preset, vn tied to vcm so the steering pair starts balanced
-    found += place("wn", "vn", "en", "vcm", "0", parts["gate_n"])
-    found += place("wp", "vn", "enb", "vcm", "vdd_slow", parts["gate_p"])
-    return found + loop.filter_lines(design)
+    # preset, vn tied to vcm so the steering pair starts balanced; or, so
+    # that the capacitors draw no charge from vcm, to a diode fed by
+    # switched units of the DAC while enable is high (the round-5 preset)
+    source = "vcm"
+    if parts["preset_units"]:
+        source = "vpre"
+        gated = dict(sizes["dac"], switch=design["preset"]["switch"])
+        for k in range(parts["preset_units"]):
+            found += dac.unit(f"pu{k}", source, gated, on="enb", off="vdd", supply="vdd_slow")
+        found += place("pz", source, source, "0", "0", design["preset"]["replica"])
+    found += place("wn", "vn", "en", source, "0", parts["gate_n"])
+    found += place("wp", "vn", "enb", source, "vdd_slow", parts["gate_p"])
+    return found + loop.filter_lines(design, preset=source)
 
 
 def currents(design):
