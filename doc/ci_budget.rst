@@ -91,9 +91,10 @@ ed052a2, before dac6 had a generator. ``make mc NAME=dac6 RUNS=40 SEED=7``
 took 226 s on six cores from a clean clone of commit 4e451ae, and ``make
 bench NAME=dac6 CORNER=c VDD=1.08`` 143 s to 204 s at each of the five
 corners.
-The schematic runs of the bias DAC datasheet, section 8, took 56 s on six
+The schematic runs of the bias DAC datasheet, section 9, took 56 s on six
 cores from a clean clone of commit 3818372, and on the same clone the RC
 extraction of dac6 took 17 s and its DC sweep 305 s on one core. ``make loop``, the common-mode loop study,
-took 44 min on six cores (``taskset -c 2-7``) from a clean clone of commit
-1c08c0c, with ten attempts at ten points, steps and hd3 of each candidate's
-last loop and 320 mismatch samples; it is not part of CI.
+took 47 min on six cores (``taskset -c 0-5``, beside other runs on the
+other two) in a checkout of commit a98c904 without uncommitted changes,
+with eleven attempts at ten points, steps and hd3 of each candidate's last
+loop and 320 mismatch samples; it is not part of CI.

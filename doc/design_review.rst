@@ -484,7 +484,7 @@ study (``make loop``, doc/cmloop.rst), on the schematic.
        (worst +9.1 mV, sigma 2.6 to 2.9 mV), and the doublet's last loop
        160 of 160 (worst +12.9 mV) (Common-mode loop of the transconductor
        slice, section 2 and the mismatch sections; ``make loop`` at commit
-       1c08c0c). The slice's cmfb bench comes with the tuneslice
+       a98c904). The slice's cmfb bench comes with the tuneslice
        schematic. Pending: ``tuneslice:spec:*``.
    * - C2
      - The probe's mismatch figures rested on an ideal 10 kohm between
@@ -507,10 +507,17 @@ study (``make loop``, doc/cmloop.rst), on the schematic.
        filter are preset while enable is high, and every point starts from
        both rails with the capacitors at their operating point and
        discharged. The chosen DAC-tuned loop leaves the 20 mV band by
-       1.60 us at worst. The doublet's scaled loop misses it: started
-       discharged it stays outside the band at tt, code 0, with the vcm
-       filter (inf) and takes 4.77 us at ff, code 0, without it; this miss
-       is listed in the loop study's attempts.
+       1.60 us at worst. The doublet's scaled loop misses it. With vn
+       preset from vcm, started discharged it stays outside the band at
+       tt, code 0, with the vcm filter and takes 4.77 us at ff, code 0,
+       without it, because the discharged capacitors pull vcm, whose
+       replica carries 0.27 uA at code 0, towards 0 V through the preset
+       gates. With the preset taken from eight switched DAC units into a
+       diode (attempt doublet_preset) the discharged starts at code 0 end
+       in 1.07 to 2.10 us, but the preset level lies away from vcm, so the
+       starts with the capacitors at their operating point take 1.51 to
+       2.73 us and none settles at ss_cold, code 0. These misses are
+       listed in the loop study's attempts.
    * - C4
      - The supply has almost no margin under mismatch (6 of 40 samples
        over 50 uA at ff 85 C).
@@ -520,7 +527,7 @@ study (``make loop``, doc/cmloop.rst), on the schematic.
      - Partly built. Over 40 samples at ff_hot, code 63, the chosen
        DAC-tuned loop's slice draws 45.21 uA with a sigma of 1.14 uA
        (worst 46.96 uA), so mean plus three sigma is 48.61 uA; the
-       doublet's last loop 43.10 +- 0.96 uA (45.99 uA at three sigma). The
+       doublet's last loop 43.11 +- 0.95 uA (45.97 uA at three sigma). The
        base diode and its feed are still one 4/2 diode fed by two DAC
        units, as in the probe.
    * - C5
@@ -534,7 +541,7 @@ study (``make loop``, doc/cmloop.rst), on the schematic.
        samples of the chosen DAC-tuned loop is 54.2 degrees on the fast
        path (ff_hot, code 0) and 66.9 degrees on the slow path, and its
        trim current never falls below 0.29 uA. The doublet's last loop
-       falls to 44.1 degrees (ff_hot, code 0) and its steering current to
+       falls to 44.0 degrees (ff_hot, code 0) and its steering current to
        0.05 uA, under the study's 45 degree goal. Supplies other than
        1.08 V were not run.
 
