@@ -554,6 +554,11 @@ def bias_rows(sizes, wiring, placed_array, spine, floor):
         wiring.stack("met3", "met4", track_x, vbp_y)
     wiring.track("met3", vbp_x, vbp_pads[0].bottom, vbp_pads[1].top)
 
+    # The benches read vbp and vcasc inside the block, so the lines carry
+    # their names into the extraction even when LVS cannot match the nets
+    top.label("vbp", "met4", db.DBox(gbus.left, vbp_y, ports["vbp"].right, vbp_y + RAIL))
+    top.label("vcasc", "met4", db.DBox(spine["vcasc"], vcasc_y, ports["vcasc"].right, vcasc_y + RAIL))
+
     # iref up to the top edge
     edge_top = snap(max(vbp_y + RAIL, extent(nmos).top, max(extent_in(top, spot).top for spot in upper)) + EDGE)
     iref = ports["iref"]

@@ -77,7 +77,7 @@ compliance          5       1 to 2            DC sweep
 The faults took 170 s, most of it the static bench at the five corners on
 the layout with segment u4 at half W. The RC extraction would not fit: its
 DC sweep of the 64 codes alone took 305 s at tt on one core (bias DAC
-datasheet, section 7), and a co-simulated static run on it about 70 minutes
+datasheet, section 8), and a co-simulated static run on it about 70 minutes
 (the estimate of the decoder issue, from 104 ns of the transient reached in
 154 s on the RC-extracted array_p).
 

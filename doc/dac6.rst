@@ -31,7 +31,7 @@ All sizes come from blocks/sizing.toml, which the sizing study writes. The
 generator blocks/dac6.py draws the whole block, wired and pinned, and writes
 the netlist build/dac6.spice from the same calls. The block is signed off
 by ``signoff run signoff/dac6.toml`` on its C-extracted netlist at five
-corners and over 40 mismatch samples (section 8).
+corners and over 40 mismatch samples (sections 9 and 10).
 
 2. Pins
 -------
@@ -53,9 +53,30 @@ iout        output      met2   right   DAC current, for iout between 0.3 V and
 ==========  ==========  =====  ======  ================================================
 
 The vdd and vss pins sit at the foot of their met4 spines, at the left of
-the block; the ten line pins sit under their segment columns (section 4).
+the block; the ten line pins sit under their segment columns (section 5).
 
-3. Devices
+3. Operating conditions
+-----------------------
+
+The block is specified and signed off at the conditions below. Every
+figure of this datasheet was taken at them.
+
+=====================  ===========================================================
+Condition              Value
+=====================  ===========================================================
+vdd                    1.08 V, the low end of the 1.08 V to 1.32 V supply range
+temperature            -40 C to 85 C
+process corners        tt 27 C, ss 85 C, ff -40 C, ss -40 C (ss_cold),
+                       ff 85 C (ff_hot)
+iref                   1 uA sunk into the iref pin from an ideal source
+iout                   held at vdd/2, and from 0.3 V to vdd - 0.3 V for compliance
+t1 to t7, b0 to b2     0 V or vdd, 1 ns edges, thermometer-coded by the decoder
+=====================  ===========================================================
+
+No figure was taken above 1.08 V, because the specification's corners all
+sit there and its headroom is least there.
+
+4. Devices
 ----------
 
 The devices are listed below. W and L are those of one finger, in um.
@@ -79,7 +100,7 @@ inverter            pfet_01v8_lvt  1     0.35   1
 The inverters are not sized by the study. Each drives at most eight switch
 gates of 1/0.35, about 25 fF, so minimum-length devices are used.
 
-4. Layout
+5. Layout
 ---------
 
 The picture below is of build/dac6.gds, drawn by ``make picture NAME=dac6``
@@ -112,7 +133,10 @@ The floorplan is packed around the source array, in three bands:
   block, away from the ten input lines at the bottom.
 
 Three met4 spines at the left, vcasc outermost, then vss, then vdd, join
-the bands. The block is 146.98 by 172.30 um, 25,324 um2, as
+the bands. The met4 lines vbp and vcasc carry text labels without pins, so
+that the extraction names the two bias nets, which every bench reads, even
+where LVS cannot match the block's nets (section 11). The picture shows no
+text, and the labels change nothing else. The block is 146.98 by 172.30 um, 25,324 um2, as
 ``signoff run signoff/dac6.toml`` printed it (dac6.area_um2) inside
 ``bash .ci/run`` on a clean clone of commit 3818372. The stretch row of
 20,000 um2 is missed by 27 %. ``python studies/dac6_area.py`` at commit
@@ -168,7 +192,7 @@ and LVS in a scratch run (``signoff run --only drc,lvs`` on a copy of the
 configuration pointing at the 6/12 GDS), the only other unit whose layout
 was checked.
 
-5. Source array
+6. Source array
 ---------------
 
 The site of row i and column j of the 8 by 8 inner grid belongs to the
@@ -187,11 +211,11 @@ the array's own, the units of the array together with the four units of the
 vbp replica (dac6.match1), and the iref mirror. It found a spread of 0 in
 each inside ``bash .ci/run`` on a clean clone of commit 3818372. The
 cascodes and switches set no current, so they form no matched group; their
-finger counts of 1 to 8 give them unequal sa and sb (section 9). The ring
+finger counts of 1 to 8 give them unequal sa and sb (section 8). The ring
 check (``make ringcheck NAME=dac6``) found the array's nwell_tap ring and
 the two psub_tap rings closed in the same run.
 
-6. Benches
+7. Benches
 ----------
 
 Each bench holds iout at vdd/2 through a 0 V source, except where it sweeps
@@ -254,7 +278,7 @@ drain-to-drain capacitances of the array slow the last 0.01 LSB of a code
 step. With the earlier 50 ns hold the static bench failed its own settling
 check at tt and, at ff_hot, held code 32 lay 0.0152 LSB from its operating
 point. The hold is therefore 150 ns. The slowest code settles in 56.5 ns
-(ff_hot, table of section 8), under the 75 ns that the first half of the
+(ff_hot, table of section 9), under the 75 ns that the first half of the
 hold allows, and the 0.01 LSB check is unchanged.
 
 **Length of the settle run.** After the 0 to 63 step the array's gate
@@ -263,7 +287,7 @@ the extracted block at ff_hot, code 63 lay +0.0109 LSB from its operating
 point 3 us after the step, against the 0.01 LSB check, and a run to 20 us
 showed it dying away. Code 63 is therefore held 12 us.
 
-7. Extraction
+8. Extraction
 -------------
 
 The block signs off with parasitics = "c", which keeps the capacitance of
@@ -297,7 +321,7 @@ bias check's 20 % bound holds it.
 every finger is simulated as if it had no diffusion stress. The schematic
 carries them, and the cascodes and switches of 1 to 8 fingers have unequal
 ones. This is the whole difference between the schematic's DNL (0.011 LSB
-at tt, section 8) and the extracted block's: the schematic static bench at
+at tt, section 9) and the extracted block's: the schematic static bench at
 tt with every sa and sb removed from its netlist gave a DNL of 0.00001 LSB,
 an INL of 0.00007 LSB and an LSB of 246.787 nA (one run, ``ngspice -b`` on
 the tt folder of the schematic run of section 8 with sa and sb deleted,
@@ -306,12 +330,13 @@ DC sweep of the C extraction. The extracted figures are therefore about
 0.01 LSB more optimistic than the drawn layout; the schematic figures,
 which keep the stress, stand beside them in section 8.
 
-8. Figures at the corners
+9. Figures at the corners
 -------------------------
 
 The extracted figures below were printed by ``signoff run
 signoff/dac6.toml`` inside ``bash .ci/run`` on a clean clone of commit
-3818372. The schematic figures beside them were printed by ``signoff sim
+3818372, and the same figures again in the same way at commit 685e203,
+whose dac6 netlist and GDS are unchanged. The schematic figures beside them were printed by ``signoff sim
 signoff/dac6.toml static compliance settle --schematic --corner
 tt,ss,ff,ss_cold,ff_hot --samples 0`` on a clean clone of the same commit,
 with the same decks. Both are without mismatch, at 1.08 V.
@@ -329,7 +354,23 @@ limit      0.5               1.0               250 +- 20 %      2               
 =========  ================  ================  ===============  ================  ================  ================
 
 Every block was monotonic. Every row of the specification is met at every
-corner on the extracted block, with the margins below.
+corner on the extracted block. Each row's extracted figure and its margin
+to the limit at each corner are given below, from the values.csv of the
+run at commit 685e203.
+
+==================  ==========  ================  ================  ================  ================  ================
+Row                 Limit       tt                ss                ff                ss_cold           ff_hot
+                                figure / margin   figure / margin   figure / margin   figure / margin   figure / margin
+==================  ==========  ================  ================  ================  ================  ================
+dnl_corners (LSB)   0.5         0.0010 / 0.4990   0.0010 / 0.4990   0.0010 / 0.4990   0.0005 / 0.4995   0.0015 / 0.4985
+inl_corners (LSB)   1.0         0.0010 / 0.9990   0.0009 / 0.9991   0.0010 / 0.9990   0.0005 / 0.9995   0.0015 / 0.9985
+monotonic_corners   monotonic   met               met               met               met               met
+compliance (%)      2           0.65 / 1.35       0.95 / 1.05       0.37 / 1.63       0.27 / 1.73       1.28 / 0.72
+settling (ns),      1000        4.78 / 995.2      6.22 / 993.8      3.78 / 996.2      4.27 / 995.7      7.04 / 993.0
+stretch
+==================  ==========  ================  ================  ================  ================  ================
+
+The worst of each row, and the area, are given below.
 
 ==================  =======================  ===========  =============  ==========
 Row                 Worst (extracted)        Where        Limit          Margin
@@ -345,40 +386,62 @@ area (stretch)      25,324 um2               block        20,000 um2     missed 
 Compliance is worst at ff_hot, as the sizing study found for one unit.
 Extraction moves it by at most 0.03 %. The static DNL of the extracted
 block is a residue of settling within the 150 ns hold (the DC sweep of the
-same netlist gives 0.0000002 LSB, section 7), and its code_settle_ns is
+same netlist gives 0.0000002 LSB, section 8), and its code_settle_ns is
 five to six times the schematic's, because of the drain-to-drain
 capacitance of the array. settle_ns, to 1 LSB, grows by about half.
 
-9. Mismatch
------------
+10. Mismatch
+------------
 
 The same ``signoff run`` ran the static bench on the C-extracted block over
 40 samples of the kit's mismatch models at tt, 27 C and 1.08 V (seeds 1 to
-40). ``python -m roadbed.yieldsum`` on its static folder printed the line
-below.
+40). ``python -m roadbed.yieldsum build/signoff/dac6/spec/static --samples
+40`` on the static folder of the run inside ``bash .ci/run`` on a clean
+clone of commit 685e203, whose dac6 netlist and GDS are those of 3818372,
+printed the line below.
 
 ::
 
-    YIELDLINE
+    yield: 40 of 40 samples meet DNL, 40 of 40 meet INL, 40 of 40 are monotonic, at vdd 1.08 V (tt, seeds 1 to 40)
 
-The spread of the samples' figures, read from the 40 post logs of that run,
-is given below.
+The long Monte Carlo, ``make mc-long RUNS=400`` on a clean clone of commit
+a98c904, whose dac6 netlist is that of 3818372, ran the same static bench
+on the C-extracted block over 400 samples at tt, 27 C and 1.08 V, with the
+long run's own seed 11 (sample seeds 110001 to 110400, none shared with the
+sign-off). It took 37 minutes on six cores, and its yield summary printed
+the line below.
 
-==================  ==========  ==========  ===========
-Figure              Least       Greatest    Sigma
-==================  ==========  ==========  ===========
-DNL max (LSB)       0.0372      0.1947      0.0295
-INL max (LSB)       0.0385      0.1716      0.0254
-LSB (nA)            229.55      255.24      6.48
-code_settle_ns      43.99       48.29       1.10
-==================  ==========  ==========  ===========
+::
+
+    yield: 400 of 400 samples meet DNL, 400 of 400 meet INL, 400 of 400 are monotonic, at vdd 1.08 V (tt, seeds 110001 to 110400)
+
+The yield rows ask for 95 % of the samples within the DNL and INL limits and
+every sample monotonic, so both runs meet them with every sample. The
+spread of the samples' figures, read from the post logs of the 40-sample
+runs (both gave the same figures) and of the 400-sample run, is given
+below.
+
+==================  ===============  ===============  ===============  ===============
+Figure              Least            Greatest         Median           Sigma
+                    40 / 400         40 / 400         40 / 400         40 / 400
+==================  ===============  ===============  ===============  ===============
+DNL max (LSB)       0.0372 / 0.0245  0.1947 / 0.1762  0.0796 / 0.0761  0.0295 / 0.0268
+INL max (LSB)       0.0385 / 0.0277  0.1716 / 0.1572  0.0822 / 0.0797  0.0254 / 0.0277
+LSB (nA)            229.55 / 226.62  255.24 / 267.09  244.06 / 246.16  6.48 / 6.01
+code_settle_ns      43.99 / 42.23    48.29 / 49.54    45.76 / 45.63    1.10 / 1.08
+==================  ===============  ===============  ===============  ===============
+
+The worst of 400 samples keeps the DNL 0.32 LSB and the INL 0.84 LSB inside
+their limits.
 
 The major carries (codes 8, 16, ... 56) each compare one unary segment with
 the seven binary units, so their DNL has a sigma of sqrt(15) sigma_u. With
 the sizing study's unit-to-unit sigma of 1.34 % for the 4/12 source this is
-0.052 LSB. ``python -m roadbed.dacplot`` on the static folder of that run
-printed a sigma of 0.0512 LSB over its 280 carries, 2 % under the estimate.
-The same command drew the plot below, of DNL and INL over code at tt
+0.052 LSB. ``python -m roadbed.dacplot`` on the static folder of the
+40-sample run printed a sigma of 0.0512 LSB over its 280 carries, 2 %
+under the estimate, and on that of the 400-sample run 0.0493 LSB over 2,800
+carries, 5 % under it.
+The same command on the 40-sample run drew the plot below, of DNL and INL over code at tt
 without mismatch and for the worst sample (25), the one whose DNL or INL
 comes nearest its limit. Its DNL repeats every eight codes, the pattern of
 the binary segments' errors.
@@ -390,38 +453,77 @@ doc/dac6_linearity.png is written by that command and committed with it:
 doc/dac6_linearity.png --title "dac6 C-extracted, 1.08 V, end-point LSB"``
 after that run.
 
-10. Planted faults
+11. Planted faults
 ------------------
 
 The faults below are patches under tests/faults/ that ``signoff run``
-applies to a copy of the project, rebuilds and judges. Both were caught in
-the run of section 8.
+applies to a copy of the project, rebuilds and judges. A fault is caught
+when the item it names goes from pass to fail. The two faults that edit
+the layout alone are entered twice, once for the check that sees the open
+or the short and once for the static bench on the extracted block. The
+verdicts below are those of the faults check in the run of section 9
+(unary_w_halved, ring_opened) and of two runs of ``signoff run --only
+faults`` on a copy of the configuration that held only new entries, with
+the block of section 5: the first judged unary_gate_short's two entries,
+the second the two of binary_drain_via_removed in its final form.
 
-==================  ==================================================  ==============================
-Fault               Change                                              Caught by
-==================  ==================================================  ==============================
-unary_w_halved      every finger of segment u4 drawn and netlisted at   spec:dnl_corners (the static
-                    half W, both views                                  bench), LVS passing
-ring_opened         the left side of the array's nwell_tap ring erased  ``make ringcheck NAME=dac6``,
-                    in the layout only                                  "ring open"
-==================  ==================================================  ==============================
+====================  ==================================================  ==============================  ================
+Entry                 Change                                              Must fail                       Verdict
+====================  ==================================================  ==============================  ================
+unary_w_halved        every finger of segment u4 drawn and netlisted at   spec:dnl_corners                caught
+                      half W, both views
+ring_opened           the left side of the array's nwell_tap ring erased  ``make ringcheck NAME=dac6``,   caught
+                      in the layout only                                  "ring open"
+binary_drain_via_     the via stack that joins the b2 drain rail of the   spec:monotonic_corners          caught
+removed               array's top inner row, one of b2's four units, to
+                      b2's drain bus, erased in the layout only
+binary_drain_via_     the same patch                                      spec:dnl_corners                caught
+removed_dnl
+unary_gate_short      a met3 bar from t4 to t4_n in u4's column, in the   lvs                             caught
+                      layout only
+unary_gate_short_dnl  the same patch                                      spec:dnl_corners                not caught
+====================  ==================================================  ==============================  ================
 
 The ring_opened patch applied to a clean clone of commit 3818372 gave a
 block that passed DRC and LVS (``signoff run --only drc,lvs``) while the ring
-check named the open left side, so only the ring check sees it. binary_drain_via_removed and unary_gate_short are not
-planted yet (section 11).
+check named the open left side, so only the ring check sees it. The
+binary_drain_via_removed and unary_gate_short patches each gave a block
+that passed DRC and failed LVS in the same way.
 
-11. Not run, and limits of this release
+The open unit leaves b2 three units, so code 4 gives no more current than
+code 3. In the faults run the patched block was not monotonic at any of
+the five corners, and its DNL was 1.026 to 1.028 LSB. Its INL, 0.945 LSB at
+tt and ss_cold (``signoff sim signoff/dac6.toml static --samples 0`` on the
+patched block), stays inside its limit.
+
+An earlier form of the patch erased the via between b0's drain bus and its
+met4 channel track. That left the b0 cascode's source on a floating net,
+which the cascode drained slowly, and at ss_cold the static bench found
+code 63 still moving at the end of its hold and printed no figure. A bench
+that gives no figure is no catch, so the open was moved into the array,
+where the segment's other units keep the cascode's source driven.
+
+**unary_gate_short_dnl is not caught.** With t4 tied to t4_n both switches
+of u4 take the same gate. Below code 32 both conduct, so iout feeds the
+dump node through them and code 0 sinks current; from code 32 both are off
+and the cascode's drain floats. The static bench therefore gives no DNL at
+any corner: its bias check finds the end-point LSB at 309.9, 317.5 and
+652.2 nA at tt, ff and ff_hot, more than 20 % off 250 nA, and its held
+code 32 lies 0.22 and 0.49 LSB from its operating point at ss and ss_cold
+(``signoff sim signoff/dac6.toml static --samples 0`` on the patched block
+at the five corners). Every unary segment has the same switches, so the
+same holds for a short in any unary column. The short is caught by LVS,
+and the DNL entry stays on the pending list with this reason.
+
+12. Not run, and limits of this release
 ---------------------------------------
 
-* The 400-sample Monte Carlo has not been run; the yield above is of the
-  sign-off's 40 samples.
-* The faults binary_drain_via_removed and unary_gate_short, which edit the
-  layout only, are not planted yet.
+* unary_gate_short_dnl is not caught (section 11).
 * The RC extraction was run once at tt, outside CI, with the DC sweep and
   no other bench.
 * Only the 4/12 and 6/12 layouts were checked in DRC and LVS.
-* The extracted netlist has no sa and sb (section 7).
+* The extracted netlist has no sa and sb (section 8).
+* No figure was taken above 1.08 V.
 * The LSB's systematic offset from 250 nA and its sigma over the samples
-  (2.6 %) are gain errors, which the rows do not bound beyond the bias
-  check's 20 %.
+  (2.6 % over 40, 2.4 % over 400) are gain errors, which the rows do not
+  bound beyond the bias check's 20 %.

@@ -96,11 +96,14 @@ most serious first, with the state of their cover in this repository.
        dead unit's +1e-5 LSB step, which is not; the static bench's post
        reads the step from the configuration's corner parameter. On the
        C-extracted dac6 every code step rises at all five corners and in
-       40 of 40 samples (bias DAC datasheet, sections 8 and 9), and the
+       40 of 40 samples (bias DAC datasheet, sections 9 and 10), and the
        rows monotonic_corners and monotonic_samples gate in its sign-off.
-       The fault binary_drain_via_removed, which edits the wired layout
-       only, is not planted yet. Pending:
-       ``fault:binary_drain_via_removed``.
+       The fault binary_drain_via_removed erases, in the layout only, the
+       via stack that joins one of b2's four units to its drain bus; on the
+       patched block the static bench finds code 4 no higher than code 3
+       (DNL 1.026 to 1.028 LSB, not monotonic at all five corners), and its two
+       entries are caught by spec:monotonic_corners and spec:dnl_corners
+       (bias DAC datasheet, section 11).
    * - 5
      - Halving W of one unit of eight gives a carry DNL on either side of
        the bar, and a finger under 0.84 um halves below the model.
@@ -112,14 +115,18 @@ most serious first, with the state of their cover in this repository.
        unary_w_halved (tests/faults/unary_w_halved.patch) draws and
        netlists every finger of segment u4 at half W, 2 um, and the dac6
        sign-off catches it in spec:dnl_corners (bias DAC datasheet,
-       section 10).
+       section 11).
    * - 6
      - A short made through the generator's own calls reaches both views,
        so LVS passes.
      - serious
      - Connectivity faults insert or remove raw shapes in the layout only.
-     - Not built. unary_gate_short edits the wired dac6 layout only and
-       is not planted yet. Pending: ``fault:unary_gate_short``.
+     - Built. binary_drain_via_removed and unary_gate_short insert or
+       erase raw shapes after the generator has drawn the block, and both
+       fail LVS while DRC passes. unary_gate_short is caught by lvs; its
+       second entry, on spec:dnl_corners, is not, because the static bench
+       prints no figure for the shorted block (bias DAC datasheet,
+       section 11). Pending: ``dac6:faults:unary_gate_short_dnl``.
    * - 7
      - Wildcard pending rows let a met row be listed again, so a
        regression could end SIGNOFF OPEN with CI green.
@@ -236,7 +243,7 @@ decks and report are in studies/ (report: "Plan review cases", run with
      - Built for prims and dac6. signoff/prims.toml, dac6.toml and
        tuneslice.toml list both corners; the prims rows are met there
        (roadbed primitives, sections 14 and 15), and so are the dac6 rows
-       on its extracted netlist (bias DAC datasheet, section 8). The
+       on its extracted netlist (bias DAC datasheet, section 9). The
        tuneslice rows gate at them once built. Pending:
        ``crossings:run``, until the slice exists.
 
@@ -343,7 +350,7 @@ state of their cover.
        the LSB is more than 20 % off 250 nA (tests/test_benchpost.py, vbp
        at -0.01 V and at vdd + 0.01 V, an LSB 21 % off); the C-extracted
        dac6 passes it at all five corners and in 40 of 40 samples (bias
-       DAC datasheet, sections 8 and 9).
+       DAC datasheet, sections 9 and 10).
    * - R2
      - With the trapezoidal method the output alternates between 22.4 and
        9.1 uA 10 us after a 0 to 63 step.
@@ -355,7 +362,7 @@ state of their cover.
        point within 0.01 LSB, and the static bench compares code 31 of its
        sweep with its own operating point (tests/test_benchpost.py, a held
        point just over 0.01 LSB off fails). Both pass on the C-extracted
-       dac6 at all five corners (bias DAC datasheet, section 8).
+       dac6 at all five corners (bias DAC datasheet, section 9).
    * - R3
      - Rule 2 as first written refused the user's own source_array call.
      - serious
@@ -412,7 +419,7 @@ floorplan" are listed below with the state of their cover.
        DC sweep of every code on the RC-extracted dac6 (62,761 resistors)
        at tt gave DNL and INL within 0.001 LSB of the C extraction's and
        an LSB 0.47 % lower, under the 0.02 LSB that would need an
-       explanation (bias DAC datasheet, section 7).
+       explanation (bias DAC datasheet, section 8).
    * - X2
      - On the C extraction the static bench fails its own 0.01 LSB settling
        check with a 50 ns hold, at tt and at ff 85 C.
@@ -422,7 +429,7 @@ floorplan" are listed below with the state of their cover.
      - Built. The hold is 150 ns; the slowest code of the extracted block
        settles in 56.5 ns (ff_hot) and every code passes the check at the
        five corners and over 40 samples in the dac6 sign-off (bias DAC
-       datasheet, sections 6 and 8). The settle bench holds code 63 for
+       datasheet, sections 7 and 9). The settle bench holds code 63 for
        12 us, because the vbp tail left it 0.0109 LSB from its operating
        point 3 us after the step at ff_hot.
    * - X3
@@ -432,7 +439,7 @@ floorplan" are listed below with the state of their cover.
      - moderate
      - The RC comparison goes into the datasheet and this table, never
        onto the pending list.
-     - Built. The comparison stands in the bias DAC datasheet, section 7,
+     - Built. The comparison stands in the bias DAC datasheet, section 8,
        and in row X1; signoff/pending holds no row for it.
    * - X4
      - Asking the stress check to pass on cascodes and switches conflicts

@@ -220,6 +220,14 @@ class Cell:
         self.ports[name] = (layer, box)
         self.subckt.ports.append(name)
 
+    def label(self, name, layer, box):
+        """Names an inner net: a text label on metal without a pin, so the net is no port."""
+        if layer not in ("met1", "met2", "met3", "met4"):
+            raise RoadbedError(f"label {name} must be on met1 to met4, not {layer}")
+        if name in self.ports:
+            raise RoadbedError(f"{name} is a port of {self.name}, not an inner net")
+        self.top.shapes(self.layer(layer, "label")).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
+
     # Netlist ----------------------------------------------------------------
 
     def device(self, model, d, g, s, b, w, l, sa=0.0, sb=0.0):

@@ -45,6 +45,21 @@ def test_port_order(tmp_path):
     assert subckt_line(spice, "order")[2:] == ["vout", "vin", "vss"]
 
 
+def test_label_names_an_inner_net(tmp_path):
+    cell = mos("nfet_01v8", 0.42, 0.15, name="inner")
+    box = cell.ports["g"][1]
+    pins = cell.top.shapes(cell.layer("met1", "pin")).size()
+    cell.label("mid", "met1", box)
+    texts = [shape.text_string for shape in cell.top.shapes(cell.layer("met1", "label")).each() if shape.is_text()]
+    assert "mid" in texts
+    assert "mid" not in cell.subckt.ports
+    assert cell.top.shapes(cell.layer("met1", "pin")).size() == pins
+    with pytest.raises(RoadbedError, match="not an inner net"):
+        cell.label("d", "met1", box)
+    with pytest.raises(RoadbedError, match="met1 to met4"):
+        cell.label("mid", "li", box)
+
+
 # ----------------------------------------------------------------------------
 # Placement
 # ----------------------------------------------------------------------------

@@ -195,12 +195,15 @@ def placed(cell):
 
 
 def test_pins_labelled_on_metal_in_the_top_cell(built):
+    """Every port has a pin and a label; vbp and vcasc have a label alone, so the extraction keeps their names."""
     _, cell, _ = built
-    labels = {}
+    labels, pins = {}, 0
     for layer in ("met1", "met2", "met3", "met4"):
         for shape in cell.top.shapes(cell.layer(layer, "label")).each():
             labels[shape.text.string] = (layer, shape.dtext.x, shape.dtext.y)
-    assert sorted(labels) == sorted(cell.subckt.ports)
+        pins += cell.top.shapes(cell.layer(layer, "pin")).size()
+    assert sorted(labels) == sorted(cell.subckt.ports + ["vbp", "vcasc"])
+    assert pins == len(cell.subckt.ports)
     for name, (layer, x, y) in labels.items():
         metal = db.Region(cell.top.begin_shapes_rec(cell.layer(layer))).merged()
         point = db.Point(round(x / cell.layout.dbu), round(y / cell.layout.dbu))

@@ -40,7 +40,7 @@ The three configurations in signoff/ are listed below with their state.
 | Configuration | Generator | State |
 |---|---|---|
 | prims | blocks/prims.py | built; the primitive cells end SIGNOFF PASS |
-| dac6 | blocks/dac6.py | built, wired and pinned; signed off on its C-extracted netlist at five corners and over 40 samples, where every row is met (SIGNOFF PASS); two of its four planted faults are not planted yet |
+| dac6 | blocks/dac6.py | built, wired and pinned; every row is met on its C-extracted netlist at five corners and over 40 samples, and over 400 samples outside CI; all four planted faults are caught, but the second entry of unary_gate_short, on the static bench, is not, so its run ends SIGNOFF OPEN |
 | tuneslice | none yet | not built; its sign-off ends SIGNOFF OPEN |
 
 The DAC's datasheet, with its layout, its area and its extracted figures
@@ -53,8 +53,10 @@ model of the decoder at all 64 codes.
 
 Everything not met or not built yet stands on signoff/pending, one row each:
 the layout of tuneslice (`layout:tuneslice`) and its specification rows,
-the two layout-only faults of the DAC and the fault of the slice, the
-400-sample Monte Carlo and the slice's runs at the crossing corners. A make target that needs a block's generator
+the DAC's fault entry that its static bench cannot catch
+(`dac6:faults:unary_gate_short_dnl`), the fault of the slice, the slice's
+400-sample Monte Carlo and its runs at the crossing corners. A make target
+that needs a block's generator
 stops with one line that names the block and its pending row, and so do
 drc, lvs and pex of a block whose layout is not signed off yet.
 
