@@ -85,7 +85,7 @@ drawn: block
 
 layout: block $(if $(COSIM_NEEDS),$(COSIM))
 	$(PYTHON) blocks/$(NAME).py $(BUILD)
-	$(PYTHON) -m roadbed.netcheck $$(cat $(BUILD)/$(NAME).list)
+	$(PYTHON) -m roadbed.checks.netlists $$(cat $(BUILD)/$(NAME).list)
 
 # vlnggen exits 0 even when Verilator fails, so the library itself is checked
 cosim: $(COSIM)
@@ -97,10 +97,10 @@ $(COSIM): $(COSIM_RTL)
 
 # Check the built GDS as it stands, so a damaged layout is never rebuilt first
 ringcheck: block
-	$(PYTHON) -m roadbed.ringcheck --list $(BUILD)/$(NAME).rings
+	$(PYTHON) -m roadbed.checks.rings --list $(BUILD)/$(NAME).rings
 
 stress: block
-	$(PYTHON) -m roadbed.stress --list $(BUILD)/$(NAME).stress
+	$(PYTHON) -m roadbed.checks.stress --list $(BUILD)/$(NAME).stress
 
 # The datasheet's picture of the built GDS
 picture: drawn
@@ -130,7 +130,7 @@ bench: layout
 
 mc: layout
 	signoff sim $(CONFIG) $(MC_BENCHES) --samples $(RUNS) --seed $(SEED) --at vdd=$(VDD)
-	$(if $(filter static,$(MC_BENCHES)),$(PYTHON) -m roadbed.yieldsum $(MC_FOLDER) --samples $(RUNS))
+	$(if $(filter static,$(MC_BENCHES)),$(PYTHON) -m roadbed.measure.yieldsum $(MC_FOLDER) --samples $(RUNS))
 
 # An unbuilt block is still judged, so that its run lists what is pending
 signoff: name

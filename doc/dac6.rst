@@ -261,10 +261,10 @@ build/cosim/code_sweep.so by ``make cosim``, which ``make layout NAME=dac6``
 runs first. The counter's code and the ten lines at the DAC's pins go back
 out through bridges, and at every sample the post compares the code with
 the step number and each line with the numpy model of the decoder
-(roadbed/decoder.py). A mismatch fails the bench with the code and line
-named, and gives no DNL. Each code must settle into the 0.01 LSB band
-around its sampled current within the first half of its hold; the worst
-such time over the 64 codes is code_settle_ns.
+(roadbed/measure/decoder.py). A mismatch fails the bench with the code
+and line named, and gives no DNL. Each code must settle into the 0.01 LSB
+band around its sampled current within the first half of its hold; the
+worst such time over the 64 codes is code_settle_ns.
 
 The Verilator shim of ngspice's d_cosim hands out each vector port from its
 top bit down, so a vector whose low index is not 0 is read from the wrong
@@ -396,9 +396,9 @@ capacitance of the array. settle_ns, to 1 LSB, grows by about half.
 The same ``signoff run`` ran the static bench on the C-extracted block over
 40 samples of the kit's mismatch models at tt, 27 C and 1.08 V (seeds 1 to
 40). ``python -m roadbed.yieldsum build/signoff/dac6/spec/static --samples
-40`` on the static folder of the run inside ``bash .ci/run`` on a clean
-clone of commit 685e203, whose dac6 netlist and GDS are those of 3818372,
-printed the line below.
+40`` (the module is now roadbed.measure.yieldsum) on the static folder of
+the run inside ``bash .ci/run`` on a clean clone of commit 685e203, whose
+dac6 netlist and GDS are those of 3818372, printed the line below.
 
 ::
 
@@ -437,21 +437,21 @@ their limits.
 The major carries (codes 8, 16, ... 56) each compare one unary segment with
 the seven binary units, so their DNL has a sigma of sqrt(15) sigma_u. With
 the sizing study's unit-to-unit sigma of 1.34 % for the 4/12 source this is
-0.052 LSB. ``python -m roadbed.dacplot`` on the static folder of the
-40-sample run printed a sigma of 0.0512 LSB over its 280 carries, 2 %
-under the estimate, and on that of the 400-sample run 0.0493 LSB over 2,800
-carries, 5 % under it.
-The same command on the 40-sample run drew the plot below, of DNL and INL over code at tt
-without mismatch and for the worst sample (25), the one whose DNL or INL
-comes nearest its limit. Its DNL repeats every eight codes, the pattern of
-the binary segments' errors.
+0.052 LSB. ``python -m roadbed.dacplot`` (now roadbed.measure.dacplot) on
+the static folder of the 40-sample run printed a sigma of 0.0512 LSB over
+its 280 carries, 2 % under the estimate, and on that of the 400-sample run
+0.0493 LSB over 2,800 carries, 5 % under it. The same command on the
+40-sample run drew the plot below, of DNL and INL over code at tt without
+mismatch and for the worst sample (25), the one whose DNL or INL comes
+nearest its limit. Its DNL repeats every eight codes, the pattern of the
+binary segments' errors.
 
 .. image:: dac6_linearity.png
 
-doc/dac6_linearity.png is written by that command and committed with it:
-``python -m roadbed.dacplot build/signoff/dac6/spec/static
-doc/dac6_linearity.png --title "dac6 C-extracted, 1.08 V, end-point LSB"``
-after that run.
+doc/dac6_linearity.png was written by that command after that run and
+committed with it. Under the module's present name the command is
+``python -m roadbed.measure.dacplot build/signoff/dac6/spec/static
+doc/dac6_linearity.png --title "dac6 C-extracted, 1.08 V, end-point LSB"``.
 
 11. Planted faults
 ------------------

@@ -418,7 +418,7 @@ holds 192 placements and is clean in drc and lvs (section 13).
 
 A layout whose matched fingers see unequal diffusion stress passes DRC, LVS
 and every extracted bench, because Magic's extraction writes no sa and sb.
-``make stress NAME=...`` runs ``python -m roadbed.stress`` on every GDS
+``make stress NAME=...`` runs ``python -m roadbed.checks.stress`` on every GDS
 listed in build/NAME.stress, each with its NAME.stress.json beside it, which
 cell.match() filled with every matched group: the reference and outputs of
 a mirror, A and B of a pair, the segments of a source array. For every
@@ -512,7 +512,7 @@ gm/Id 25 1/V it is +4.12 % for array_p and +55.96 % for array_s.
 
 A ring that is opened or removed changes neither the netlist nor the
 extraction, so DRC, LVS and PEX all pass on it. ``make ringcheck NAME=...``
-runs ``python -m roadbed.ringcheck`` on every GDS listed in
+runs ``python -m roadbed.checks.rings`` on every GDS listed in
 build/NAME.rings, each with the rule file beside it. For every rule and every
 layer of it, the layer's shapes in the named cell are flattened, merged, and
 cut by the enclosed box. The ring is closed when one polygon of what is left

@@ -13,7 +13,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from roadbed import stress, tech  # noqa: E402
+from roadbed import tech  # noqa: E402
+from roadbed.checks import stress  # noqa: E402
 from roadbed.sizing import spice  # noqa: E402
 
 KIT_FILES = (spice.LIBRARY, stress.KIT_MODELS)

@@ -9,8 +9,9 @@ import klayout.db as db
 import pytest
 from conftest import Drawn
 
-from roadbed import RoadbedError, guard_ring, netcheck, ringcheck, source_array, stress, tech
+from roadbed import RoadbedError, guard_ring, source_array, tech
 from roadbed.array import SPARE, centred_sites, check_bits, grid_shape, plain_sites, rail_nets, segments
+from roadbed.checks import netlists, rings, stress
 
 UNARY    = [f"u{index}" for index in range(1, 8)]
 BINARY   = ["b2", "b1", "b0"]
@@ -142,7 +143,7 @@ def drawn_centroids(grid, xs, ys):
 def test_user_call_writes(view, user):
     files = user[view]
     assert files["gds"].stat().st_size > 0
-    assert netcheck.main([str(files["spice"])]) == 0
+    assert netlists.main([str(files["spice"])]) == 0
     header = [line for line in files["spice"].read_text().splitlines() if line.startswith(".subckt ")][-1]
     assert header.split()[1] == "array_pfet_01v8_lvt_w2000_l2000_b3_3"
 
@@ -381,7 +382,7 @@ def test_stress_fails_on_a_longer_island(user, tmp_path):
 
 
 def test_ring_check(user):
-    (result,) = ringcheck.check(user["ringed"]["gds"])
+    (result,) = rings.check(user["ringed"]["gds"])
     assert result.ok, result.message
     rule = json.loads(user["ringed"]["gds"].with_suffix(".ring.json").read_text())["rings"][0]
     assert (rule["kind"], rule["net"]) == ("nwell_tap", "b")

@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from roadbed import cmloop
-from roadbed.cmloop import (LoopError, count_within, damping_of_overshoot, loop_figures,
+from roadbed.measure import cmloop
+from roadbed.measure.cmloop import (LoopError, count_within, damping_of_overshoot, loop_figures,
                             margin_of_damping, overshoot, read_ac, start_time, tian,
                             worst_error)
 

@@ -10,8 +10,8 @@ import numpy as np
 import pytest
 from conftest import block
 
-from roadbed.benchpost import main, read_table
-from roadbed.linearity import linearity
+from roadbed.measure.benchpost import main, read_table
+from roadbed.measure.linearity import linearity
 from roadbed.sizing import spice
 
 ROOT  = Path(__file__).resolve().parent.parent

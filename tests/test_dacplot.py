@@ -4,7 +4,8 @@
 
 import pytest
 
-from roadbed import RoadbedError, dacplot
+from roadbed import RoadbedError
+from roadbed.measure import dacplot
 
 
 def write(path, dnl, inl):

@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from roadbed import decoder
-from roadbed.decoder import DecoderError
+from roadbed.measure import decoder
+from roadbed.measure.decoder import DecoderError
 
 ROOT   = Path(__file__).resolve().parent.parent
 RTL    = ROOT / "rtl" / "thermometer_decoder.v"

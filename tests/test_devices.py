@@ -108,7 +108,7 @@ def test_kit_nokit():
 
 @pytest.mark.parametrize("case, status", [("lvt_short", 1), ("lvt_floor", 0)])
 def test_cli(case, status):
-    result = subprocess.run([sys.executable, "-m", "roadbed.netcheck", str(CASES / f"{case}.spice")],
+    result = subprocess.run([sys.executable, "-m", "roadbed.checks.netlists", str(CASES / f"{case}.spice")],
                             cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)},
                             capture_output=True, text=True)
     assert result.returncode == status, result.stderr

@@ -6,7 +6,7 @@ import math
 
 import pytest
 
-from roadbed.linearity import LinearityError, check_bias, linearity, settle_time
+from roadbed.measure.linearity import LinearityError, check_bias, linearity, settle_time
 
 UNIT = 2.0 ** -22      # A, about 238 nA, so that every figure below is exact
 LIMITS = (0.5, 1.0, 0.1)

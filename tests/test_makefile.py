@@ -115,7 +115,7 @@ def test_mc_ends_with_the_yield_summary():
     done = make("-n", "mc", "NAME=dac6", "RUNS=40", "SEED=7")
     commands = done.stdout.splitlines()
     assert commands[-2] == "signoff sim signoff/dac6.toml static --samples 40 --seed 7 --at vdd=1.08"
-    assert commands[-1].endswith("-m roadbed.yieldsum build/signoff/dac6.sim.static/spec/static --samples 40")
+    assert commands[-1].endswith("-m roadbed.measure.yieldsum build/signoff/dac6.sim.static/spec/static --samples 40")
 
 
 def test_mc_of_prims_has_no_yield_summary():

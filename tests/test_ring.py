@@ -179,7 +179,7 @@ def test_stale_rule_file_removed(tmp_path):
     (pmos_mirror, "nwell_tap"),
 ])
 def test_ring_check_passes_a_drawn_ring(make, kind, tmp_path):
-    from roadbed.ringcheck import check
+    from roadbed.checks.rings import check
     cell = guard_ring(make(), kind)
     [result] = check(cell.write(tmp_path / "ringed.gds"))
     assert result.ok, result.message

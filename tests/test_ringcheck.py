@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 from conftest import rects_gds
 
-from roadbed.ringcheck import FORMAT, RingCheckError, check, main
+from roadbed.checks.rings import FORMAT, RingCheckError, check, main
 
 CASES = Path(__file__).resolve().parent / "cases"
 PLACE = re.compile(r"at \((-?[\d.]+), (-?[\d.]+)\), ([a-z ]+?)(?= and |;|$)")
@@ -205,5 +205,5 @@ def test_command_line(tmp_path, capsys):
     listing.write_text("\n")
     assert main(["--list", str(listing)]) == 2
 
-    run = subprocess.run([sys.executable, "-m", "roadbed.ringcheck", str(good)], capture_output=True, text=True)
+    run = subprocess.run([sys.executable, "-m", "roadbed.checks.rings", str(good)], capture_output=True, text=True)
     assert run.returncode == 0 and run.stdout.startswith("ring ring_closed.ring1")

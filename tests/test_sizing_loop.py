@@ -7,7 +7,8 @@ import re
 import numpy as np
 import pytest
 
-from roadbed import cmloop, tech
+from roadbed import tech
+from roadbed.measure import cmloop
 from roadbed.sizing import candidates, loop, loopstudy, spice
 from roadbed.sizing.spice import SpiceError
 

@@ -13,7 +13,7 @@ import klayout.db as db
 import pytest
 from conftest import rects_gds
 
-from roadbed.stress import (GM_ID_RANGE, MIRROR_LIMIT_PCT, PAIR_LIMIT_UV, StressCheckError, card, check,
+from roadbed.checks.stress import (GM_ID_RANGE, MIRROR_LIMIT_PCT, PAIR_LIMIT_UV, StressCheckError, card, check,
                             finger_change, lod_shift, main, measure, read_rules)
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -347,5 +347,5 @@ def test_command_line(tmp_path, capsys):
     listing.write_text("\n")
     assert main(["--list", str(listing)]) == 2
 
-    run = subprocess.run([sys.executable, "-m", "roadbed.stress", str(good)], capture_output=True, text=True)
+    run = subprocess.run([sys.executable, "-m", "roadbed.checks.stress", str(good)], capture_output=True, text=True)
     assert run.returncode == 0 and run.stdout.startswith("stress stress_row.match1 (mirror")

@@ -4,7 +4,8 @@
 
 import pytest
 
-from roadbed import Cell, stress
+from roadbed import Cell
+from roadbed.checks import stress
 from roadbed.mos import Row, islands
 
 from test_stress_bench import prims, run

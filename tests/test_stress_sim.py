@@ -10,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from roadbed import tech
-from roadbed.stress import card, finger_change, lod_shift
+from roadbed.checks.stress import card, finger_change, lod_shift
 
 TOLERANCE     = 0.10          # of the simulated change of current
 VTH_TOLERANCE = 0.005         # of the simulated change of |Vth|

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from roadbed.yieldsum import YieldError, main, summarize
+from roadbed.measure.yieldsum import YieldError, main, summarize
 
 ROOT   = Path(__file__).resolve().parent.parent
 CASES  = Path(__file__).resolve().parent / "cases" / "yield"
@@ -41,7 +41,7 @@ def test_hand_count():
 def test_command_line(capsys):
     assert main([str(CASES), "--samples", "3"]) == 0
     assert capsys.readouterr().out.startswith("yield: 1 of 3 samples meet DNL")
-    run = subprocess.run([sys.executable, "-m", "roadbed.yieldsum", str(CASES), "--samples", "4"],
+    run = subprocess.run([sys.executable, "-m", "roadbed.measure.yieldsum", str(CASES), "--samples", "4"],
                          cwd=ROOT, capture_output=True, text=True)
     assert run.returncode == 1 and run.stdout == ""
     assert "holds 3 sample folders, not 4" in run.stderr

@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import benchpost, cmloop, tech
+from .. import tech
+from ..measure import benchpost, cmloop
 from . import candidates, dac, scaledloop, spice, study
 from .candidates import place
 from .slice import CM, supply_branch

@@ -17,7 +17,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .. import cmloop
+from ..measure import cmloop
 from . import loop, spice, study
 from .spice import SpiceError
 

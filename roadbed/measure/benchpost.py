@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from . import decoder
-from .errors import RoadbedError
+from ..errors import RoadbedError
 from .linearity import LinearityError, check_bias, linearity, settle_time
 
 CODES          = 64
@@ -29,7 +29,7 @@ CODE_SLACK     = 1e-6      # a code is a whole number within this
 VOLT_SLACK     = 1e-6      # V, sweep end points and vdd/2
 TIME_SLACK     = 1e-12     # s, wrdata writes 11 digits
 HELD_KEYS      = ("code", "iout", "vbp", "vcasc")
-USAGE          = "usage: python3 -m roadbed.benchpost static|compliance|settle"
+USAGE          = "usage: python3 -m roadbed.measure.benchpost static|compliance|settle"
 
 NUMBER   = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?")
 INFINITE = re.compile(r"[-+]?(?:nan|inf|infinity)", re.I)

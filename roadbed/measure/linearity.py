@@ -5,7 +5,7 @@
 import math
 from dataclasses import dataclass
 
-from .errors import RoadbedError
+from ..errors import RoadbedError
 
 
 class LinearityError(RoadbedError):

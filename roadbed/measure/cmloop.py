@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import RoadbedError
+from ..errors import RoadbedError
 
 
 class LoopError(RoadbedError):

@@ -1,17 +1,17 @@
 # ============================================================================
-# netcheck.py    Device check of block netlists from the shell
+# netlists.py    Device check of block netlists from the shell
 # ============================================================================
-"""Usage: python -m roadbed.netcheck NETLIST ...   (exit 1 if any fails)"""
+"""Usage: python -m roadbed.checks.netlists NETLIST ...   (exit 1 if any fails)"""
 
 import sys
 
-from .devices import check_netlist
-from .errors import RoadbedError
+from ..devices import check_netlist
+from ..errors import RoadbedError
 
 
 def main(argv):
     if not argv:
-        print("usage: python -m roadbed.netcheck NETLIST ...", file=sys.stderr)
+        print("usage: python -m roadbed.checks.netlists NETLIST ...", file=sys.stderr)
         return 2
     status = 0
     for name in argv:

@@ -1,7 +1,7 @@
 # ============================================================================
 # dacplot.py    DNL and INL over code for the dac6 datasheet
 # ============================================================================
-"""Usage: python -m roadbed.dacplot FOLDER OUTPUT.png [--dnl-limit 0.5] [--inl-limit 1.0] [--title T]
+"""Usage: python -m roadbed.measure.dacplot FOLDER OUTPUT.png [--dnl-limit 0.5] [--inl-limit 1.0] [--title T]
 
 FOLDER is the static bench folder of a mismatch run, such as
 build/signoff/dac6.sim.static/spec/static. Its tt folder (tt or tt_vdd_V)
@@ -17,7 +17,7 @@ import sys
 from pathlib import Path
 
 from . import benchpost
-from .errors import RoadbedError
+from ..errors import RoadbedError
 
 COLUMNS = ("code", "iout", "dnl", "inl")
 
@@ -113,7 +113,7 @@ def plot(folder, output, dnl_limit, inl_limit, title="dac6, end-point LSB"):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python -m roadbed.dacplot", description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(prog="python -m roadbed.measure.dacplot", description=__doc__.splitlines()[0])
     parser.add_argument("folder")
     parser.add_argument("output")
     parser.add_argument("--dnl-limit", type=float, default=0.5)

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .errors import RoadbedError
+from ..errors import RoadbedError
 
 CODES = 64
 LINES = ("t1", "t2", "t3", "t4", "t5", "t6", "t7", "b2", "b1", "b0")
@@ -132,7 +132,7 @@ def check_icarus(rtl=RTL, bench=BENCH):
 # ----------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m roadbed.decoder",
+    parser = argparse.ArgumentParser(prog="python3 -m roadbed.measure.decoder",
                                      description="Runs the decoder RTL in Icarus and compares it with the model.")
     parser.add_argument("--rtl", type=Path, default=RTL)
     parser.add_argument("--bench", type=Path, default=BENCH)

@@ -13,14 +13,15 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import checkrun, tech
-from .cell import read_gds
-from .errors import RoadbedError
+from .. import tech
+from ..cell import read_gds
+from ..errors import RoadbedError
+from . import command
 
 FORMAT = "roadbed stress rules 1"
 KINDS  = ("mirror", "pair", "array")
 MODELS = tuple(tech.DEVICES)
-USAGE  = "usage: python -m roadbed.stress GDS [GDS ...]  or  python -m roadbed.stress --list FILE"
+USAGE  = "usage: python -m roadbed.checks.stress GDS [GDS ...]  or  python -m roadbed.checks.stress --list FILE"
 
 MIRROR_LIMIT_PCT = 0.1           # spread of dI/I between devices, mirror and array
 PAIR_LIMIT_UV    = 20.0          # input offset, pair
@@ -90,11 +91,11 @@ class Result:
 # Rule file
 # ----------------------------------------------------------------------------
 
-_number = checkrun.number
+_number = command.number
 
 
 def _text(where, record, field):
-    return checkrun.text(where, record, field, StressCheckError)
+    return command.text(where, record, field, StressCheckError)
 
 
 def _unique(pairs):
@@ -588,7 +589,7 @@ def check(gds_path, rules_path=None):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    return checkrun.main(argv, "stress check", check, StressCheckError, USAGE, "matched groups")
+    return command.main(argv, "stress check", check, StressCheckError, USAGE, "matched groups")
 
 
 if __name__ == "__main__":

@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .errors import RoadbedError
+from ..errors import RoadbedError
 
 FLAGS  = ("dnl_ok", "inl_ok", "monotonic")
 SAMPLE = re.compile(r"(.+)_sample_(\d+)")
@@ -116,7 +116,7 @@ def summarize(folder, samples):
 
 
 def main(argv):
-    parser = argparse.ArgumentParser(prog="python3 -m roadbed.yieldsum",
+    parser = argparse.ArgumentParser(prog="python3 -m roadbed.measure.yieldsum",
                                      description="Yield of the static bench over mismatch sample folders.")
     parser.add_argument("folder", help="bench folder holding one *_sample_SEED folder a sample")
     parser.add_argument("--samples", type=int, required=True, help="number of sample folders expected")

@@ -1,5 +1,5 @@
 # ============================================================================
-# ringcheck.py    Guard rings closed and wide enough
+# rings.py    Guard rings closed and wide enough
 # ============================================================================
 
 import json
@@ -9,13 +9,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import checkrun, tech
-from .cell import read_gds
-from .errors import RoadbedError
+from .. import tech
+from ..cell import read_gds
+from ..errors import RoadbedError
+from . import command
 
 FORMAT = "roadbed ring rules 1"
 KINDS  = ("psub_tap", "nwell_tap")
-USAGE  = "usage: python -m roadbed.ringcheck GDS [GDS ...]  or  python -m roadbed.ringcheck --list FILE"
+USAGE  = "usage: python -m roadbed.checks.rings GDS [GDS ...]  or  python -m roadbed.checks.rings --list FILE"
 
 # Fixed report order of the places around the enclosed box
 SIDES   = ("left side", "bottom side", "right side", "top side")
@@ -48,11 +49,11 @@ class Rule:
 # Rule file
 # ----------------------------------------------------------------------------
 
-_number = checkrun.number
+_number = command.number
 
 
 def _text(where, record, field):
-    return checkrun.text(where, record, field, RingCheckError)
+    return command.text(where, record, field, RingCheckError)
 
 
 def _rule(path, index, ring):
@@ -360,7 +361,7 @@ def check(gds_path, rules_path=None):
 # ----------------------------------------------------------------------------
 
 def main(argv):
-    return checkrun.main(argv, "ring check", check, RingCheckError, USAGE, "rings")
+    return command.main(argv, "ring check", check, RingCheckError, USAGE, "rings")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ============================================================================
-# checkrun.py    Command line shared by the own layout checks
+# command.py    Command line shared by the own layout checks
 # ============================================================================
 
 import math

@@ -32,6 +32,13 @@ committed. The common-mode loop study (`make loop`) builds the slice
 candidates with a MOS common-mode loop, runs every attempt at the five
 corners and over mismatch, and writes its datasheet to doc/cmloop.rst.
 
+The drawing library sits at the top of the package, roadbed/, with two
+wings beside it. roadbed/checks holds the project's own checks of a built
+layout, which are the ring check, the stress check and the device check of
+the netlists. roadbed/measure holds what reads the benches' output, which is
+the bench posts, the linearity and yield figures, the DNL plot, the decoder
+model and the loop study's figures. The sizing study is roadbed/sizing.
+
 ## 2. What is built
 
 The three configurations in signoff/ are listed below with their state.
@@ -117,8 +124,8 @@ It prints the ports of each subcircuit, in the order of its .subckt line.
 
 The ring check and the stress check then judge the written files:
 
-    python -m roadbed.ringcheck out/example_pair.gds
-    python -m roadbed.stress out/example_pair.gds out/example_load.gds
+    python -m roadbed.checks.rings out/example_pair.gds
+    python -m roadbed.checks.stress out/example_pair.gds out/example_load.gds
 
 ## 6. Sign-off
 
