@@ -245,7 +245,7 @@ settle      the code runs 31, 32, 0, 63, held 2, 3, 3 and     settle_ns
 ==========  ================================================  ======================
 
 The figures are computed by the benches' post scripts (python -m
-roadbed.benchpost), not in ngspice. The LSB is taken from the end points,
+roadbed.measure.posts), not in ngspice. The LSB is taken from the end points,
 (I(63) - I(0)) / 63. DNL of a code is its step over the LSB minus 1, and
 INL its distance from the end-point line. A step counts as rising only when
 it is above monotonic_step_lsb (0.1 LSB), because a dead unit still adds a
@@ -325,7 +325,8 @@ at tt, section 9) and the extracted block's: the schematic static bench at
 tt with every sa and sb removed from its netlist gave a DNL of 0.00001 LSB,
 an INL of 0.00007 LSB and an LSB of 246.787 nA (one run, ``ngspice -b`` on
 the tt folder of the schematic run of section 8 with sa and sb deleted,
-then ``python -m roadbed.benchpost static``), against 246.789 nA from the
+then ``python -m roadbed.benchpost static``, the static post that is now
+``python -m roadbed.measure.posts static``), against 246.789 nA from the
 DC sweep of the C extraction. The extracted figures are therefore about
 0.01 LSB more optimistic than the drawn layout; the schematic figures,
 which keep the stress, stand beside them in section 8.

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from roadbed.measure.benchpost import main
+from roadbed.measure.posts import main
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).resolve().parent / "cases"
@@ -84,7 +84,7 @@ def scale(folder, mode, factor):
 def test_subprocess(tmp_path, mode, figures):
     folder = case(tmp_path, mode)
     environ = {**os.environ, **BENCH, "SIGNOFF_DIR": str(folder)}
-    run = subprocess.run([sys.executable, "-m", "roadbed.measure.benchpost", mode], cwd=ROOT, env=environ,
+    run = subprocess.run([sys.executable, "-m", "roadbed.measure.posts", mode], cwd=ROOT, env=environ,
                          capture_output=True, text=True)
     assert run.returncode == 0, run.stderr
     assert run.stderr == ""
@@ -95,7 +95,7 @@ def test_subprocess(tmp_path, mode, figures):
 
     # A fault exits 1 with its line on stderr and no figure
     (folder / FILES[mode][0]).unlink()
-    run = subprocess.run([sys.executable, "-m", "roadbed.measure.benchpost", mode], cwd=ROOT, env=environ,
+    run = subprocess.run([sys.executable, "-m", "roadbed.measure.posts", mode], cwd=ROOT, env=environ,
                          capture_output=True, text=True)
     assert run.returncode == 1 and run.stdout == ""
     assert run.stderr.startswith(f"benchpost {mode}: ") and "is missing" in run.stderr

@@ -10,8 +10,9 @@ import numpy as np
 import pytest
 from conftest import block
 
-from roadbed.measure.benchpost import main, read_table
 from roadbed.measure.linearity import linearity
+from roadbed.measure.posts import main
+from roadbed.measure.posts.reading import read_table
 from roadbed.sizing import spice
 
 ROOT  = Path(__file__).resolve().parent.parent

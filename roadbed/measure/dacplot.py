@@ -16,8 +16,8 @@ import math
 import sys
 from pathlib import Path
 
-from . import benchpost
 from ..errors import RoadbedError
+from .posts import reading
 
 COLUMNS = ("code", "iout", "dnl", "inl")
 
@@ -32,7 +32,7 @@ class PlotError(RoadbedError):
 
 def read_linearity(path):
     """{column: [values]} of one linearity.dat, read as the static post reads its own tables."""
-    data = benchpost.read_table(Path(path), COLUMNS[0], COLUMNS[1:])
+    data = reading.read_table(Path(path), COLUMNS[0], COLUMNS[1:])
     if len(data["code"]) < 2:
         raise PlotError(f"{path} holds fewer than two codes")
     return data

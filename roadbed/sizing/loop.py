@@ -10,7 +10,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import tech
-from ..measure import benchpost, cmloop
+from ..measure import cmloop
+from ..measure.posts import reading
 from . import candidates, dac, scaledloop, spice, study
 from .candidates import place
 from .slice import CM, supply_branch
@@ -603,8 +604,8 @@ def hand_gain(stdout, candidate, code, split="inductor", sizes=None, design=None
 def read_tran(path, columns):
     """Time and the named real columns of a tran wrdata file, read by the bench posts' table reader."""
     try:
-        table = benchpost.read_table(Path(path), "time", tuple(columns))
-    except benchpost.PostError as fault:
+        table = reading.read_table(Path(path), "time", tuple(columns))
+    except reading.PostError as fault:
         raise SpiceError(str(fault)) from None
     if len(table["time"]) < 2:
         raise SpiceError(f"{path}: one row, a transient needs at least two")

@@ -32,12 +32,13 @@ committed. The common-mode loop study (`make loop`) builds the slice
 candidates with a MOS common-mode loop, runs every attempt at the five
 corners and over mismatch, and writes its datasheet to doc/cmloop.rst.
 
-The drawing library sits at the top of the package, roadbed/, with two
-wings beside it. roadbed/checks holds the project's own checks of a built
-layout, which are the ring check, the stress check and the device check of
-the netlists. roadbed/measure holds what reads the benches' output, which is
-the bench posts, the linearity and yield figures, the DNL plot, the decoder
-model and the loop study's figures. The sizing study is roadbed/sizing.
+The package is in three wings. The drawing library sits at the top of
+roadbed/. roadbed/checks holds the project's own checks of a built layout,
+which are the ring check, the stress check and the device check of the
+netlists. roadbed/measure holds what reads the benches' output, which is the
+bench posts (roadbed/measure/posts, one module a bench), the linearity and
+yield figures, the DNL plot, the decoder model and the loop study's figures.
+The sizing study is roadbed/sizing.
 
 ## 2. What is built
 
