@@ -15,28 +15,29 @@ records the time of every step here, measured on this kind of machine.
 -----------------
 
 The times below come from one run of ``bash .ci/run`` on a fresh clone of
-commit 1c08c0c beside the shared folder, with an empty HOME, limited to two
-cores with ``taskset -c 0,1``. It ended with status 0 after 1480 s. The
-loop study ran on the machine's remaining six cores at the same time. The
+commit a1aa9fe beside the shared folder, with an empty HOME, limited to two
+cores with ``taskset -c 4,5``. It ended with status 0 after 1596 s. Another
+CI run and a study ran on the machine's other cores at the same time. The
 plan's estimate is given beside each step where the plan has one.
 
 ==============================================  ============  ====================
 Step                                            Measured (s)  Estimate (min)
 ==============================================  ============  ====================
-installs (apt)                                  2             4, with the builds
-virtual environment, pip and pytest             151           3
+installs (apt)                                  4             4, with the builds
+virtual environment, pip and pytest             143           3
 make layout, ringcheck and stress, prims        2             in the installs
-make layout, ringcheck and stress, dac6,        13            in the installs
+make layout, ringcheck and stress, dac6,        9             in the installs
 with the d_cosim library
-signoff run signoff/prims.toml                  361           5
-signoff run signoff/dac6.toml                   950           18
-signoff run signoff/tuneslice.toml              1             22
-total                                           1480          52
+signoff run signoff/prims.toml                  329           5
+signoff run signoff/dac6.toml                   1109          18
+signoff run signoff/tuneslice.toml              0             22
+total                                           1596          52
 ==============================================  ============  ====================
 
-pytest takes 111 s of its step for 1072 tests, of which the loop study's
+pytest takes 113 s of its step for 1094 tests. Of the loop study's
 (tests/test_cmloop.py, test_sizing_loop.py, test_scaledloop.py and
-test_loopstudy.py) run no simulation. Of these, tests/test_cosim.py
+test_loopstudy.py) only one runs ngspice, the fast path's gain by hand
+against Tian's at one point (two runs, about 10 s). Of these, tests/test_cosim.py
 builds the d_cosim library with the project's make rule (about 7 s) and
 runs the co-simulated static deck on dac6 beside the DC-sweep deck (about
 25 s). pip also installs pygmid, scipy and matplotlib for the sizing study.
@@ -74,8 +75,10 @@ settle              5       18 to 19          20 us
 compliance          5       1 to 2            DC sweep
 ==================  ======  ================  =====================
 
-The faults took 170 s, most of it the static bench at the five corners on
-the layout with segment u4 at half W. The RC extraction would not fit: its
+The faults took 170 s in that run, most of it the static bench at the
+five corners on the layout with segment u4 at half W. With the four entries
+of binary_drain_via_removed and unary_gate_short they took 330 s in the run
+of commit a1aa9fe, whose spec check took 778 s. The RC extraction would not fit: its
 DC sweep of the 64 codes alone took 305 s at tt on one core (bias DAC
 datasheet, section 8), and a co-simulated static run on it about 70 minutes
 (the estimate of the decoder issue, from 104 ns of the transient reached in
@@ -87,7 +90,9 @@ datasheet, section 8), and a co-simulated static run on it about 70 minutes
 Some runs are not part of CI. ``make sizing`` took 4 min 37 s on six cores
 (``taskset -c 2-7``) from a clean clone of commit 2f3996a. ``make mc-long
 RUNS=400`` took 1 min 47 s on six cores from a clean clone of commit
-ed052a2, before dac6 had a generator. ``make mc NAME=dac6 RUNS=40 SEED=7``
+ed052a2, before dac6 had a generator. On a clean clone of commit a98c904
+its dac6 part, 405 static runs on the C-extracted block, took 37 minutes
+on six cores (``taskset -c 0-5``), beside other runs on the other two. ``make mc NAME=dac6 RUNS=40 SEED=7``
 took 226 s on six cores from a clean clone of commit 4e451ae, and ``make
 bench NAME=dac6 CORNER=c VDD=1.08`` 143 s to 204 s at each of the five
 corners.

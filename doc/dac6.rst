@@ -336,8 +336,9 @@ which keep the stress, stand beside them in section 8.
 
 The extracted figures below were printed by ``signoff run
 signoff/dac6.toml`` inside ``bash .ci/run`` on a clean clone of commit
-3818372, and the same figures again in the same way at commit 685e203,
-whose dac6 netlist and GDS are unchanged. The schematic figures beside them were printed by ``signoff sim
+3818372, and the same figures again in the same way at commits 685e203,
+whose dac6 netlist and GDS are unchanged, and b79f602, whose GDS adds the
+labels of vbp and vcasc. The schematic figures beside them were printed by ``signoff sim
 signoff/dac6.toml static compliance settle --schematic --corner
 tt,ss,ff,ss_cold,ff_hot --samples 0`` on a clean clone of the same commit,
 with the same decks. Both are without mismatch, at 1.08 V.
@@ -357,7 +358,7 @@ limit      0.5               1.0               250 +- 20 %      2               
 Every block was monotonic. Every row of the specification is met at every
 corner on the extracted block. Each row's extracted figure and its margin
 to the limit at each corner are given below, from the values.csv of the
-run at commit 685e203.
+run at commit 685e203, which the run at b79f602 repeated exactly.
 
 ==================  ==========  ================  ================  ================  ================  ================
 Row                 Limit       tt                ss                ff                ss_cold           ff_hot
@@ -399,7 +400,8 @@ The same ``signoff run`` ran the static bench on the C-extracted block over
 40). ``python -m roadbed.yieldsum build/signoff/dac6/spec/static --samples
 40`` (the module is now roadbed.measure.yieldsum) on the static folder of
 the run inside ``bash .ci/run`` on a clean clone of commit 685e203, whose
-dac6 netlist and GDS are those of 3818372, printed the line below.
+dac6 netlist and GDS are those of 3818372, printed the line below, and on
+that of the run at b79f602 the same line.
 
 ::
 
@@ -462,11 +464,9 @@ applies to a copy of the project, rebuilds and judges. A fault is caught
 when the item it names goes from pass to fail. The two faults that edit
 the layout alone are entered twice, once for the check that sees the open
 or the short and once for the static bench on the extracted block. The
-verdicts below are those of the faults check in the run of section 9
-(unary_w_halved, ring_opened) and of two runs of ``signoff run --only
-faults`` on a copy of the configuration that held only new entries, with
-the block of section 5: the first judged unary_gate_short's two entries,
-the second the two of binary_drain_via_removed in its final form.
+verdicts below are those of the faults check of ``signoff run
+signoff/dac6.toml`` inside ``bash .ci/run`` on a clean clone of commit
+b79f602, which caught five of the six entries in 337 s on two cores.
 
 ====================  ==================================================  ==============================  ================
 Entry                 Change                                              Must fail                       Verdict
