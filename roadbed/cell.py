@@ -216,7 +216,7 @@ class Cell:
             raise RoadbedError(f"port {name} is defined twice in {self.name}")
         self.top.shapes(self.layer(layer)).insert(box)
         self.top.shapes(self.layer(layer, "pin")).insert(box)
-        self.top.shapes(self.layer(layer, "label")).insert(db.DText(name, db.DTrans(box.center().x, box.center().y)))
+        self.label(name, layer, box)
         self.ports[name] = (layer, box)
         self.subckt.ports.append(name)
 
